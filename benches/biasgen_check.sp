@@ -1,0 +1,188 @@
+* biasgen and bridge against input power, load and DAC code
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/bridge.spice
+.include circuits/biasgen.spice
+.include benches/frontend.spice
+
+.param vdd=1.8 pin_dbm=6 rload=250
+.param emf={sqrt(8*50*1e-3*10**(pin_dbm/10))}
+
+* SOURCE
+BEMF emf 0 v={emf*min(time/20n,1)*sin(2*pi*2.4e9*time)}
+RS emf in 50
+XFE in rfp rfn lxp lxn frontend
+
+* CORE
+XDUT rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp 0 bridge
+XBIAS rfp rfn vout vdp vdn vbn vbp 0 biasgen
+CWDP dp 0 20f
+CWDN dn 0 20f
+CWN1 gn1 0 10f
+CWN2 gn2 0 10f
+CWP1 gp1 0 15f
+CWP2 gp2 0 15f
+RL vout 0 {rload}
+
+* GATE BIAS PROBES
+* The gates of a pair are in antiphase, so their mean, filtered over 1 ns, is the gate bias.
+BGN gnmean 0 v=(v(gn1)+v(gn2))/2
+RGN gnmean gnbias 1k
+CGN gnbias 0 1p
+BGP gpmean 0 v=(v(gp1)+v(gp2))/2
+RGP gpmean gpbias 1k
+CGP gpbias 0 1p
+
+* DAC TAPS
+* Tap voltages of the string behind the tap resistance of its middle.
+VTP tapp 0 {vdd*7/12}
+VTN tapn 0 {vdd*6/12}
+RTP tapp vdp 15k
+RTN tapn vdn 15k
+
+.save v(gnbias) v(gpbias) v(vout) v(vbn) v(vbp) v(dp) v(dn) v(gn1) v(gn2) v(gp1) v(gp2) v(vdp)
+.save v(xbias.tap1) v(xbias.tap2) v(xbias.tap3) v(xbias.tap4) v(xbias.peak)
+.save v(xbias.negative) v(xbias.shift)
+.control
+set num_threads=1
+setplot new
+set work = $curplot
+let vddc = 1.8
+let worst = vector(28)*0
+let best = vector(2)
+
+* CODES AGAINST POWER AND LOAD
+foreach case 0 6 10 10h
+  if $case eq '10h'
+    alterparam pin_dbm = 10
+    alterparam rload = 450
+    let rl = 450
+    let pav = 1e-2
+  else
+    alterparam pin_dbm = $case
+    alterparam rload = 250
+    let rl = 250
+    let pav = 1e-3*10^($case/10)
+  end
+  reset
+  let best[1] = -1
+  let code = 0
+  while code < 8
+    let vp = vddc*(10-code)/12
+    let vn = vddc*(3+code)/12
+    alter VTP dc = $&vp
+    alter VTN dc = $&vn
+    tran 5p 400n 0 10p
+    meas tran vo avg v(vout) from=300n to=400n
+    meas tran bn avg v(vbn) from=300n to=400n
+    meas tran bp avg v(vbp) from=300n to=400n
+    let s = vector(28)*0
+    let s[0] = vecmax(abs(v(gn1)))
+    let s[1] = vecmax(abs(v(dp)))
+    let s[2] = vecmax(abs(v(gn2)))
+    let s[3] = vecmax(abs(v(dn)))
+    let s[4] = vecmax(abs(v(gp1)-v(vout)))
+    let s[5] = vecmax(abs(v(dp)-v(vout)))
+    let s[6] = vecmax(abs(v(gp2)-v(vout)))
+    let s[7] = vecmax(abs(v(dn)-v(vout)))
+    let s[8] = vecmax(abs(v(xbias.tap1)))
+    let s[9] = s[8]
+    let s[10] = vecmax(abs(v(xbias.tap2)))
+    let s[11] = s[10]
+    let s[12] = vecmax(abs(v(xbias.tap1)-v(xbias.peak)))
+    let s[13] = s[12]
+    let s[14] = vecmax(abs(v(xbias.tap2)-v(xbias.peak)))
+    let s[15] = s[14]
+    let s[16] = vecmax(abs(v(xbias.tap4)-v(xbias.tap3)))
+    let s[17] = vecmax(abs(v(xbias.tap3)))
+    let s[18] = s[16]
+    let s[19] = vecmax(abs(v(xbias.tap4)))
+    let s[20] = vecmax(abs(v(xbias.tap3)-v(xbias.negative)))
+    let s[21] = s[20]
+    let s[22] = vecmax(abs(v(xbias.tap4)-v(xbias.negative)))
+    let s[23] = s[22]
+    let s[24] = vecmax(abs(v(xbias.negative)))
+    let s[25] = s[24]
+    let s[26] = vecmax(abs(v(vdp)-v(xbias.shift)))
+    let s[27] = vecmax(abs(v(vout)-v(xbias.shift)))
+    set tp = $curplot
+    set vo = "$&vo"
+    set bn = "$&bn"
+    set bp = "$&bp"
+    setplot $work
+    if $case eq '10h'
+      let worst = (worst + {$tp}.s + abs(worst - {$tp}.s))/2
+    end
+    destroy $tp
+    let pce = 100*$vo*$vo/rl/pav
+    echo "vbn_{$case}_code$&code = $bn"
+    echo "vbp_{$case}_code$&code = $bp"
+    echo "vout_{$case}_code$&code = $vo"
+    echo "pce_{$case}_code$&code = $&pce"
+    if pce > best[1]
+      let best[0] = code
+      let best[1] = pce
+    end
+    let code = code + 1
+  end
+  let b0 = best[0]
+  let b1 = best[1]
+  echo "best_code_$case = $&b0"
+  echo "best_pce_$case = $&b1"
+end
+
+* STRESS AT 10 DBM INTO 450 OHM, WORST OVER THE CODES
+let i = 0
+foreach device mn1 mn2 mp1 mp2 mc1 mc2 mr1 mr2 ma1 ma2 mb1 mb2 mn mf
+  let g = worst[$&i]
+  let d = worst[$&i+1]
+  echo "vgs_peak_$device = $&g"
+  echo "vds_peak_$device = $&d"
+  let i = i + 2
+end
+
+* SETTLING AFTER A CODE STEP, 6 DBM
+alterparam pin_dbm = 6
+alterparam rload = 250
+reset
+let vp3 = vddc*7/12
+let vp4 = vddc*6/12
+let vn3 = vddc*6/12
+let vn4 = vddc*7/12
+alter VTP pwl = [ 0 $&vp3 400n $&vp3 401n $&vp4 ]
+alter VTN pwl = [ 0 $&vn3 400n $&vn3 401n $&vn4 ]
+tran 5p 800n 0 10p
+let gbn = v(gnbias)
+let gbp = v(gpbias)
+meas tran n0 avg gbn from=380n to=400n
+meas tran n1 avg gbn from=780n to=800n
+meas tran p0 avg gbp from=380n to=400n
+meas tran p1 avg gbp from=780n to=800n
+let n63 = n0 + 0.632*(n1-n0)
+let p63 = p0 + 0.632*(p1-p0)
+meas tran tn when gbn=n63 cross=last
+meas tran tp when gbp=p63 cross=last
+let taun = (tn-400n)*1e9
+let taup = (tp-400n)*1e9
+let stepn = (n1-n0)*1e3
+let stepp = (p1-p0)*1e3
+echo "gate_step_nmos_code3to4_mv = $&stepn"
+echo "gate_step_pmos_code3to4_mv = $&stepp"
+echo "tau_nmos_gate_ns = $&taun"
+echo "tau_pmos_gate_ns = $&taup"
+destroy $curplot
+setplot $work
+
+* START-UP WITHOUT VDDC, 0 DBM
+* The DAC outputs float, so the taps are left open behind the tap resistance.
+alterparam pin_dbm = 0
+reset
+alter RTP 1e12
+alter RTN 1e12
+tran 5p 500n 0 10p
+meas tran tstart when v(vout)=0.1 rise=1
+meas tran vo avg v(vout) from=400n to=500n
+let tus = tstart*1e9
+echo "startup_time_ns = $&tus"
+echo "startup_vout_500ns = $&vo"
+.endc
+.end

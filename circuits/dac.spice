@@ -1,0 +1,62 @@
+* 3-bit gate bias DAC
+
+.subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdp vdn vref vddc vss
+
+* STRING
+* Twelve 6 kOhm res_high_po segments, about 25 uA at 1.8 V
+XR11 vddc u11 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ 6 kOhm, 0.69 um wide for matching
+XR10 u11 t0 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR9 t0 t1 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR8 t1 t2 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR7 t2 t3 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR6 t3 t4 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR5 t4 t5 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR4 t5 t6 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR3 t6 t7 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR2 t7 vref vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR1 vref u1 vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+XR0 u1 vss vss sky130_fd_pr__res_high_po_0p69 l=11.6 $ same
+
+* SELECT COMPLEMENTS
+* Every code puts one output on a tap at or above 7/12 of VDDC, which no NMOS
+* with its gate at 1.62 V passes at slow_cold, so each select line needs its inverse.
+XI0P selb0 sel0 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI0N selb0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI1P selb1 sel1 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI1N selb1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI2P selb2 sel2 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI2N selb2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI3P selb3 sel3 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI3N selb3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI4P selb4 sel4 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI4N selb4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI5P selb5 sel5 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI5N selb5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI6P selb6 sel6 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI6N selb6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XI7P selb7 sel7 vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives one switch gate
+XI7N selb7 sel7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+
+* VDP SWITCHES
+* Widths keep each switch near 2.5 kOhm at slow_cold, where the mid taps
+* already have 18 kOhm of their own.
+XP0 t0 selb0 vdp vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kOhm at 1.35 V, slow_cold
+XP1 t1 selb1 vdp vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 kOhm at 1.22 V, slow_cold
+XP2 t2 selb2 vdp vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.8 kOhm at 1.08 V, slow_cold
+XP3 t3 selb3 vdp vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.4 kOhm at 0.95 V, slow_cold
+XN4 t4 sel4 vdp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt, about 2.5 kOhm at 0.81 V, slow_cold
+XN5 t5 sel5 vdp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 kOhm at 0.68 V, slow_cold
+XN6 t6 sel6 vdp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kOhm at 0.54 V, slow_cold
+XN7 t7 sel7 vdp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 kOhm at 0.41 V, slow_cold
+
+* VDN SWITCHES
+XM0 t7 sel0 vdn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 kOhm at 0.41 V, slow_cold
+XM1 t6 sel1 vdn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kOhm at 0.54 V, slow_cold
+XM2 t5 sel2 vdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 kOhm at 0.68 V, slow_cold
+XM3 t4 sel3 vdn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt, about 2.5 kOhm at 0.81 V, slow_cold
+XQ4 t3 selb4 vdn vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.4 kOhm at 0.95 V, slow_cold
+XQ5 t2 selb5 vdn vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.8 kOhm at 1.08 V, slow_cold
+XQ6 t1 selb6 vdn vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 kOhm at 1.22 V, slow_cold
+XQ7 t0 selb7 vdn vddc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kOhm at 1.35 V, slow_cold
+
+.ends dac

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification and working concrete cases by hand. A second reading of the plan
+added three cases (12 to 14). Each line gives the failing case, how serious it
+is, what was done, and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The drain current was drawn alpha/2 behind the input voltage. The
+       paper's eq. 9 needs the opposite, otherwise both switches turn on about
+       alpha early and hard at VOUT (about 0.8 mW lost at 6 dBm).
+     - serious
+     - The tuning cap is sized from eq. 9, so the branch input is capacitive
+       and the gate lags the branch current by pi + alpha/2.
+     - calibrate prints ``gate_lag_deg`` and the drain voltage at each
+       turn-on (``turn_on_nfet_mv``, ``turn_on_pfet_mv``); row pce_6dbm
+   * - 2
+     - At 0 dBm and slow_cold the PMOS needs a gate bias below 0 V, which a
+       network that sums positive voltages cannot give.
+     - serious
+     - The vbp network has a reversed detector leg, so vbp goes below VSS.
+     - row pce_0dbm at every corner; row startup
+   * - 3
+     - Gate feeds and a high-impedance summing network gave bias time
+       constants of 54 to 270 ns, so short waits read unsettled values.
+     - serious
+     - Bias time constant at the gates at most 60 ns, forced codes held
+       350 ns.
+     - calibrate prints ``settle_nfet_ns`` and ``settle_pfet_ns`` after the
+       forced step from code 2 to 3
+   * - 4
+     - Comparing a floating hold cap with the driven divider node read the
+       first sample low and let kickback and swap charge sharing fall on one
+       side only, so the search could lock a wrong code.
+     - serious
+     - Charge-domain sense: a series hold cap from vdh to inp and a matched
+       cap on inm, both reset to vref, so both inputs float on matched caps at
+       0.3 V.
+     - offset bench (``vos_common_mv``); row cal_vs_best
+   * - 5
+     - pfet_01v8 inputs stop conducting above about 0.45 V common mode at
+       slow_cold, so every trial would split.
+     - serious
+     - pfet_01v8_lvt input pair, held at 0.3 V by the sense block at every
+       power.
+     - row offset_sigma at slow_cold; offset bench prints ``decide_ns``
+   * - 6
+     - With 7.5 mV of 3-sigma offset and the both-agree rule a broad optimum
+       two codes away was never reached.
+     - serious
+     - Offset sigma target 1.2 mV, and a retry two codes away after a split.
+     - logic test with offsets to 3 mV; row cal_vs_best
+   * - 7
+     - Equal bias steps per code left about 78 mV of error on the PMOS at
+       slow_cold, because its threshold moves 2.7 times the NMOS one.
+     - serious
+     - Unequal steps from one code (at least 24 mV on vbn and 68 mV on vbp
+       at 1.62 V), typical optimum at code 3, search from code 3.
+     - row pce_6dbm at slow_cold and fast_hot; calibrate prints ``code`` and
+       ``best_code``
+   * - 8
+     - A start during power-up reads every trial as better and runs to
+       code 7.
+     - serious
+     - Settle check that compares one code with itself a trial later, at
+       most three times.
+     - logic test case "start while VOUT rises"
+   * - 9
+     - Nothing could force the eight codes for the best-code reference and
+       the stress rows without an ideal switch.
+     - serious
+     - force and code_in[2:0] inputs to the logic.
+     - calibrate staircase; logic test case "force"
+   * - 10
+     - The run length and CPU budget did not hold the search and the forced
+       codes.
+     - minor
+     - 0.5 us power-up, 5 us search, 0.3 us window, forced codes only where a
+       row reads them.
+     - CI time in the README
+   * - 11
+     - The VDDC current budget did not add up, and the logic's share cannot
+       be simulated in ngspice.
+     - minor
+     - Budget restated at 55 uA, logic share taken from the flow.
+     - row iddc_cal
+   * - 12
+     - A linear vbp network (b VOUT - a peak) cannot give -0.3 V at 0 dBm and
+       still keep the PMOS under 1.95 V at 10 dBm into 450 ohm.
+     - serious
+     - See the biasgen notes in ``doc/failures.rst``.
+     - rows stress_vgs and pce_0dbm
+   * - 13
+     - Strobe kickback on a hold node returned to the divider differs from
+       that on a node returned to a stiff tap, and swapping does not cancel
+       it.
+     - serious
+     - The inm cap returns through a replica of the divider's output
+       resistance and stray capacitance.
+     - offset bench ``vos_common_mv``
+   * - 14
+     - A split after the first kept step ends the search, 2.3 points short of
+       the best code in a worked slow_cold case.
+     - serious
+     - See the logic notes in ``doc/failures.rst``.
+     - logic test case "late split"
