@@ -10,7 +10,7 @@ COSIM_LIB := $(COSIM_DIR)/harvest_cal_cosim.so
 COSIM_SOURCES := rtl/harvest_cal.sv rtl/harvest_cal_cosim.sv
 LOGIC_DIR := build/logic
 
-.PHONY: all cosim test test-logic test-meas clean
+.PHONY: all cosim test test-logic test-meas calibrate signoff step-study clean
 
 all: cosim
 
@@ -45,6 +45,18 @@ test-logic:
 
 test-meas:
 	$(TCLSH) tests/meas/all.tcl
+
+# SIMULATION
+# One calibrate run at the typical corner, 6 dBm into 250 ohm.
+calibrate: cosim
+	signoff sim signoff/harvest.toml calibrate --corner typical --at pin_dbm=6 --at rload=250
+
+signoff: cosim
+	signoff run signoff/harvest.toml
+
+# Maximum time step against PCE, whole core at code 3, typical.
+step-study: cosim
+	$(TCLSH) scripts/step_study.tcl
 
 clean:
 	rm -rf $(COSIM_DIR) $(LOGIC_DIR)

@@ -4,7 +4,7 @@
 .include circuits/biasgen.spice
 .include benches/frontend.spice
 
-.param vdd=1.8 pin_dbm=6 rload=250
+.param pin_dbm=6 rload=250 code=3 stepat=1
 .param emf={sqrt(8*50*1e-3*10**(pin_dbm/10))}
 
 * SOURCE
@@ -33,48 +33,52 @@ RGP gpmean gpbias 1k
 CGP gpbias 0 1p
 
 * DAC TAPS
-* Tap voltages of the string behind the tap resistance of its middle.
-VTP tapp 0 {vdd*7/12}
-VTN tapn 0 {vdd*6/12}
+* Tap voltages of the string behind the tap resistance of its middle. At stepat
+* the code moves up by one within 1 ns.
+BTP tapp 0 v={vdd*(10-code)/12}-{vdd/12}*min(max((time-{stepat})/1e-9,0),1)
+BTN tapn 0 v={vdd*(3+code)/12}+{vdd/12}*min(max((time-{stepat})/1e-9,0),1)
 RTP tapp vdp 15k
 RTN tapn vdn 15k
 
-.save v(gnbias) v(gpbias) v(vout) v(vbn) v(vbp) v(dp) v(dn) v(gn1) v(gn2) v(gp1) v(gp2) v(vdp)
+.save v(in) v(emf) v(gnbias) v(gpbias) v(vout) v(vbn) v(vbp) v(dp) v(dn) v(gn1) v(gn2) v(gp1) v(gp2) v(vdp)
 .save v(xbias.tap1) v(xbias.tap2) v(xbias.tap3) v(xbias.tap4) v(xbias.peak)
 .save v(xbias.negative) v(xbias.shift)
 .control
 set num_threads=1
 setplot new
 set work = $curplot
-let vddc = 1.8
 let worst = vector(28)*0
 let best = vector(2)
 
 * CODES AGAINST POWER AND LOAD
-foreach case 0 6 10 10h
-  if $case eq '10h'
-    alterparam pin_dbm = 10
-    alterparam rload = 450
-    let rl = 450
-    let pav = 1e-2
-  else
-    alterparam pin_dbm = $case
-    alterparam rload = 250
-    let rl = 250
-    let pav = 1e-3*10^($case/10)
+foreach case 1 2 3 4
+  let dbm = 10
+  let rl = 250
+  if $case = 1
+    let dbm = 0
   end
+  if $case = 2
+    let dbm = 6
+  end
+  if $case = 4
+    let rl = 450
+  end
+  set tag = "{$&dbm}dbm_{$&rl}"
+  alterparam pin_dbm = $&dbm
+  alterparam rload = $&rl
+  let pav = 1e-3*10^(dbm/10)
   reset
   let best[1] = -1
   let code = 0
   while code < 8
-    let vp = vddc*(10-code)/12
-    let vn = vddc*(3+code)/12
-    alter VTP dc = $&vp
-    alter VTN dc = $&vn
+    alterparam code = $&code
+    reset
     tran 5p 400n 0 10p
     meas tran vo avg v(vout) from=300n to=400n
     meas tran bn avg v(vbn) from=300n to=400n
     meas tran bp avg v(vbp) from=300n to=400n
+    let pd = (v(emf)-v(in))*v(in)/50
+    meas tran pdel avg pd from=300n to=400n
     let s = vector(28)*0
     let s[0] = vecmax(abs(v(gn1)))
     let s[1] = vecmax(abs(v(dp)))
@@ -108,16 +112,19 @@ foreach case 0 6 10 10h
     set vo = "$&vo"
     set bn = "$&bn"
     set bp = "$&bp"
+    set pdel = "$&pdel"
     setplot $work
-    if $case eq '10h'
+    if $case = 4
       let worst = (worst + {$tp}.s + abs(worst - {$tp}.s))/2
     end
     destroy $tp
     let pce = 100*$vo*$vo/rl/pav
-    echo "vbn_{$case}_code$&code = $bn"
-    echo "vbp_{$case}_code$&code = $bp"
-    echo "vout_{$case}_code$&code = $vo"
-    echo "pce_{$case}_code$&code = $&pce"
+    let s11 = 10*log10(1-$pdel/pav)
+    echo "vbn_{$tag}_code$&code = $bn"
+    echo "vbp_{$tag}_code$&code = $bp"
+    echo "vout_{$tag}_code$&code = $vo"
+    echo "pce_{$tag}_code$&code = $&pce"
+    echo "s11_{$tag}_code$&code = $&s11"
     if pce > best[1]
       let best[0] = code
       let best[1] = pce
@@ -126,8 +133,8 @@ foreach case 0 6 10 10h
   end
   let b0 = best[0]
   let b1 = best[1]
-  echo "best_code_$case = $&b0"
-  echo "best_pce_$case = $&b1"
+  echo "best_code_$tag = $&b0"
+  echo "best_pce_$tag = $&b1"
 end
 
 * STRESS AT 10 DBM INTO 450 OHM, WORST OVER THE CODES
@@ -143,13 +150,9 @@ end
 * SETTLING AFTER A CODE STEP, 6 DBM
 alterparam pin_dbm = 6
 alterparam rload = 250
+alterparam code = 3
+alterparam stepat = 400n
 reset
-let vp3 = vddc*7/12
-let vp4 = vddc*6/12
-let vn3 = vddc*6/12
-let vn4 = vddc*7/12
-alter VTP pwl = [ 0 $&vp3 400n $&vp3 401n $&vp4 ]
-alter VTN pwl = [ 0 $&vn3 400n $&vn3 401n $&vn4 ]
 tran 5p 800n 0 10p
 let gbn = v(gnbias)
 let gbp = v(gpbias)
@@ -175,6 +178,7 @@ setplot $work
 * START-UP WITHOUT VDDC, 0 DBM
 * The DAC outputs float, so the taps are left open behind the tap resistance.
 alterparam pin_dbm = 0
+alterparam stepat = 1
 reset
 alter RTP 1e12
 alter RTN 1e12

@@ -3,7 +3,7 @@
 .include circuits/bridge.spice
 .include benches/frontend.spice
 
-.param vdd=1.8 pin_dbm=6 rload=250
+.param pin_dbm=6 rload=250
 .param emf={sqrt(8*50*1e-3*10**(pin_dbm/10))}
 
 * SOURCE
@@ -34,18 +34,22 @@ let bn = vector(3)
 let bp = vector(3)
 let best = vector(3)
 
-foreach case 0 6 10 10h
-  if $case eq '10h'
-    alterparam pin_dbm = 10
-    alterparam rload = 450
-    let rl = 450
-    let pav = 1e-2
-  else
-    alterparam pin_dbm = $case
-    alterparam rload = 250
-    let rl = 250
-    let pav = 1e-3*10^($case/10)
+foreach case 1 2 3 4
+  let dbm = 10
+  let rl = 250
+  if $case = 1
+    let dbm = 0
   end
+  if $case = 2
+    let dbm = 6
+  end
+  if $case = 4
+    let rl = 450
+  end
+  set tag = "{$&dbm}dbm_{$&rl}"
+  alterparam pin_dbm = $&dbm
+  alterparam rload = $&rl
+  let pav = 1e-3*10^(dbm/10)
   reset
   let best[2] = -1
 
@@ -125,13 +129,13 @@ foreach case 0 6 10 10h
   let s11db = 10*log10(1-$s11/pav)
   let b0 = best[0]
   let b1 = best[1]
-  echo "vbn_best_$case = $&b0"
-  echo "vbp_best_$case = $&b1"
-  echo "pce_best_$case = $&pce"
-  echo "vout_best_$case = $vo"
-  echo "s11_best_$case = $&s11db"
-  echo "vds_at_nmos_on_$case = $vdn_on"
-  echo "vout_minus_vd_at_pmos_on_$case = $vdp_on"
+  echo "vbn_best_$tag = $&b0"
+  echo "vbp_best_$tag = $&b1"
+  echo "pce_best_$tag = $&pce"
+  echo "vout_best_$tag = $vo"
+  echo "s11_best_$tag = $&s11db"
+  echo "vds_at_nmos_on_$tag = $vdn_on"
+  echo "vout_minus_vd_at_pmos_on_$tag = $vdp_on"
 end
 .endc
 .end

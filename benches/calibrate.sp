@@ -17,8 +17,7 @@ calibrate: whole core with the calibration logic, RF power-up, search, window an
 
 * RF SOURCE
 * Available power pin_dbm from 50 ohm, envelope rising over 20 ns.
-.param emf={sqrt(8 * 50 * 1e-3 * pow(10, pin_dbm / 10))}
-Brf emf 0 V={emf} * min(time / 20n, 1) * sin(2 * 3.14159265358979 * frequency * time)
+Brf emf 0 V={sqrt(8*50*1e-3*pow(10,pin_dbm/10))}*min(time/20n,1) * sin(2 * 3.14159265358979 * frequency * time)
 Rsource emf in 50
 
 * FRONT END AND CORE

@@ -17,19 +17,21 @@ vcm ref_source 0 {vcm}
 rref ref_source vref 10k
 
 * RECTIFIER OUTPUT
-* vdh sits at 0.35 V, the upper end of the 6 dBm range.
-vvout vout_source 0 pwl(0 0.7 25n 0.7 26n {0.7+dvo1} 78n {0.7+dvo1} 79n {0.7+dvo2})
+* vdh sits at 0.35 V, the upper end of the 6 dBm range. The second step lands
+* with swap, so both decisions are searched in the same runs.
+vvout vout_source 0 pwl(0 0.7 110n 0.7 111n {0.7+dvo1} 300n {0.7+dvo1} 301n {0.7+dvo2})
 rvout vout_source vout 250
 cvout vout 0 20p
 
 * CONTROL
-* Output cells stand as 0.3 ns edges behind 1 kOhm. The trial is compressed
-* against the 100 ns cycle: sample ends at 20 ns, strobe is high from 45 to
-* 75 ns with swap low and from 100 to 130 ns with swap high.
+* Output cells stand as 0.3 ns edges behind 1 kOhm. Clock edges fall every
+* 100 ns. Sample fills the first cycle, and the two waiting cycles of a trial
+* are left out. Each strobe cycle precharges for 50 ns and strobes for 50 ns,
+* and swap changes at the edge that ends the first one.
 ven en_source 0 {vdd}
-vsample sample_source 0 pwl(0 {vdd} 20n {vdd} 20.3n 0)
-vswap swap_source 0 pwl(0 0 75n 0 75.3n {vdd})
-vstrobe strobe_source 0 pwl(0 0 45n 0 45.3n {vdd} 75n {vdd} 75.3n 0 100n 0 100.3n {vdd} 130n {vdd} 130.3n 0)
+vsample sample_source 0 pwl(0 {vdd} 100n {vdd} 100.3n 0)
+vswap swap_source 0 pwl(0 0 300n 0 300.3n {vdd})
+vstrobe strobe_source 0 pwl(0 0 250n 0 250.3n {vdd} 300n {vdd} 300.3n 0 350n 0 350.3n {vdd} 400n {vdd} 400.3n 0)
 ren en_source en 1k
 rsample sample_source sample 1k
 rswap swap_source swap 1k
@@ -47,9 +49,8 @@ set num_threads=1
 save vdh vout cmp strobe vddc_comp
 
 * BISECTION
-* Both decisions are searched in the same runs. A high cmp says held above
-* matched: for the first decision the step was above the trip point, for the
-* second (inputs exchanged) below it.
+* A high cmp says held above matched. For the first decision the step was
+* then above the trip point, for the second (inputs exchanged) below it.
 let low1 = -24m
 let high1 = 24m
 let low2 = -24m
@@ -61,12 +62,12 @@ while step < 11
   alterparam dvo1 = $&middle1
   alterparam dvo2 = $&middle2
   reset
-  tran 0.05n 131n
+  tran 0.1n 400n
   meas tran supply find v(vddc_comp) at=1n
-  meas tran first find v(cmp) at=74n
-  meas tran second find v(cmp) at=129n
-  meas tran vdh_start find v(vdh) at=19n
-  meas tran vout_start find v(vout) at=19n
+  meas tran first find v(cmp) at=299n
+  meas tran second find v(cmp) at=399n
+  meas tran vdh_start find v(vdh) at=99n
+  meas tran vout_start find v(vout) at=99n
   if first > supply/2
     let high1 = middle1
   else
@@ -94,18 +95,33 @@ echo "vos_swap_mv = $&vos_swap_mv"
 echo "vos_common_mv = $&vos_common_mv"
 
 * DECISION TIME
-* One more run with 1 mV on vdh beyond the first trip point, cmp starting low.
-let overdrive = (low1 + high1)/2 + 1m/ratio
-alterparam dvo1 = $&overdrive
-alterparam dvo2 = $&overdrive
+* One more run with 1 mV on vdh beyond each trip point, cmp starting low. It
+* also gives the comparator's mean current over the two strobe cycles and the
+* range of both held nodes.
+let overdrive1 = (low1 + high1)/2 + 1m/ratio
+let overdrive2 = (low2 + high2)/2 + 1m/ratio
+alterparam dvo1 = $&overdrive1
+alterparam dvo2 = $&overdrive2
 reset
-tran 0.05n 80n
+save vdh vout cmp strobe vddc_comp inp inm i(vcomp)
+tran 0.1n 400n
 meas tran supply find v(vddc_comp) at=1n
 let half = supply/2
 meas tran strobe_rise when v(strobe)=$&half rise=1
 meas tran cmp_rise when v(cmp)=$&half rise=1
 let decide_ns = 1e9*(cmp_rise - strobe_rise)
 echo "decide_ns = $&decide_ns"
+meas tran comp_current avg i(vcomp) from=200n to=400n
+let comp_iddc_ua = -1e6*comp_current
+echo "comp_iddc_ua = $&comp_iddc_ua"
+meas tran inp_low min v(inp) from=100n to=400n
+meas tran inm_low min v(inm) from=100n to=400n
+meas tran inp_high max v(inp) from=100n to=400n
+meas tran inm_high max v(inm) from=100n to=400n
+let held_low_v = min(inp_low, inm_low)
+let held_high_v = max(inp_high, inm_high)
+echo "held_low_v = $&held_low_v"
+echo "held_high_v = $&held_high_v"
 .endc
 
 .end

@@ -9,8 +9,7 @@ startup: core from rest with the control supply off, RF at pin_dbm into rload
 .param t_stop=700n
 
 * RF SOURCE
-.param emf={sqrt(8 * 50 * 1e-3 * pow(10, pin_dbm / 10))}
-Brf emf 0 V={emf} * min(time / 20n, 1) * sin(2 * 3.14159265358979 * frequency * time)
+Brf emf 0 V={sqrt(8*50*1e-3*pow(10,pin_dbm/10))}*min(time/20n,1) * sin(2 * 3.14159265358979 * frequency * time)
 Rsource emf in 50
 
 * FRONT END AND CORE

@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was done about it. Notes marked
+open are still listed in ``signoff/pending`` where a row depends on them.
+
+Calibration logic
+-----------------
+
+- ``force`` did not compile as a port name, because it is a reserved word in
+  SystemVerilog. It is declared as the escaped identifier ``\force``.
+- Two back-to-back strobe cycles with strobe high for the whole cycle gave the
+  StrongARM one rising edge, so the swapped decision repeated the first. The
+  strobe is now high only in the second half of each strobe cycle (strobe
+  cycle and not clk), which leaves 50 ns of precharge and 50 ns with swap
+  settled before the decision. The flow will need a clock-gate cell there.
+- The co-simulated model missed the asynchronous reset when rst_n was already
+  low at its first evaluation, so sel showed code 0 until the first clock.
+  The co-simulation top now drives code 3 while rst_n is low.
+- A comment that began with the word Verilator was read as a pragma and broke
+  the build. It was reworded.
+- The logic test sampled its hold value on the same edge as the code step (a
+  race) and reported false misses. It now samples on the clock edge.
+- ngspice's vlnggen script accepts only sources named ``*.v``. The Makefile
+  runs the same Verilator and g++ steps directly.
+- A split after the first kept step ended the search. In a worked slow_cold
+  case (PCE 45.0, 46.2, 47.1, 47.9 and 48.5% at codes 3 to 7, 3.6 mV of
+  offset) the search stopped at code 4, 2.3 points short of code 7. A split
+  on any trial now tries the code beyond it. The same case locks code 6, 0.6
+  points short, and the worst lock bound over every outcome sequence stays at
+  50 cycles.
+
+Bridge and bias generator
+-------------------------
+
+- The negative detector first had its n-wells on VOUT. Body effect raised
+  the diode drop and the output stayed near 0 V. The wells now sit on VSS.
+- pfet_01v8_lvt was first drawn at L 0.15 um, where the kit has no model
+  (its shortest length is 0.35 um).
+- A PMOS diode level shift from vdp gave a DAC weight of only 0.19 to 0.45
+  and loaded the tap with 9 uA. An NMOS source follower replaced it.
+- A plain resistive sum with a vdp weight of at least 0.5 cannot take vbp
+  below about half of vdp (0.23 V or more). The follower's level shift
+  removes that floor.
+- The gate bias settled in 75 to 96 ns after a code step. The summing
+  resistances were lowered.
+- At 10 dBm into 450 ohm the PMOS |VGS| reached 1.957 V at typical and
+  2.06 V at slow_cold with a 2.0 pF gate coupling cap. The cap was cut to
+  1.0 pF, which costs about 1.4 points at 6 dBm.
+- A mean of the raw gate voltage read a false 12.6 ns time constant because
+  of the RF ripple. Settling is now read from per-cycle means.
+- Open: at 0 dBm and slow_cold the reversed leg gives only about 0 V,
+  because the diode drops (0.35 to 0.45 V) exceed the 0.27 V tap swing, so
+  vbp stays near +0.05 V against an optimum near -0.4 V and the best code
+  gives 17.7%.
+
+Sense and comparator
+--------------------
+
+- A replica divider returned to vref left the matched cap without an AC
+  ground, because vref comes from a 10 kOhm tap, and the two kicked nodes
+  differed by 26 mV. The replica now returns to vss, and an idle switch holds
+  the matched cap at vref while en is low.
+- A weak StrongARM tail (W 0.5 um, L 1 um) removed most of the kickback but
+  the latch sat balanced and did not decide within 30 ns. It was reverted.
+- A static preamplifier (100 to 400 kOhm loads) ahead of a small StrongARM
+  had a gain of only 2 to 3 at the strobe, was kicked by 0.55 V and still
+  gave more than 8 mV of offset sigma. It was reverted.
+- Open: the first StrongARM (pfet_01v8_lvt pair W 32 um, L 2.5 um, stiff tail)
+  gives 6 to 8 mV of offset sigma over 30 samples, because the pair runs at
+  about 1 V of overdrive and the small latch devices dominate. Its channel
+  charge kicks the floating held nodes by about 0.4 V at every strobe.
+
+DAC
+---
+
+- Open: the mid-tap switches were sized from unloaded DC sweeps. Into the
+  biasgen's load at slow_cold the codes are not monotonic (vdp 0.549 V at
+  code 3 and 0.612 V at code 4).
