@@ -15,12 +15,13 @@ XFE in rfp rfn lxp lxn frontend
 * CORE
 XDUT rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp 0 bridge
 XBIAS rfp rfn vout vdp vdn vbn vbp 0 biasgen
-CWDP dp 0 20f
-CWDN dn 0 20f
+CWDP dp 0 25f
+CWDN dn 0 25f
 CWN1 gn1 0 10f
 CWN2 gn2 0 10f
-CWP1 gp1 0 15f
-CWP2 gp2 0 15f
+CWP1 gp1 0 10f
+CWP2 gp2 0 10f
+CWO vout 0 20f
 RL vout 0 {rload}
 
 * GATE BIAS PROBES
@@ -41,13 +42,14 @@ RTP tapp vdp 15k
 RTN tapn vdn 15k
 
 .save v(in) v(emf) v(gnbias) v(gpbias) v(vout) v(vbn) v(vbp) v(dp) v(dn) v(gn1) v(gn2) v(gp1) v(gp2) v(vdp)
-.save v(xbias.tap1) v(xbias.tap2) v(xbias.tap3) v(xbias.tap4) v(xbias.peak)
+.save v(xbias.tap3) v(xbias.tap4) v(xbias.boost3) v(xbias.boost4)
 .save v(xbias.negative) v(xbias.shift)
 .control
 set num_threads=1
 setplot new
 set work = $curplot
-let worst = vector(28)*0
+let worst = vector(24)*0
+let junction = vector(2)*0
 let best = vector(2)
 
 * CODES AGAINST POWER AND LOAD
@@ -67,19 +69,26 @@ foreach case 1 2 3 4
   alterparam pin_dbm = $&dbm
   alterparam rload = $&rl
   let pav = 1e-3*10^(dbm/10)
+  let tstop = 400e-9
+  if $case = 1
+    let tstop = 1200e-9
+  end
+  let tfrom = tstop - 100e-9
+  set tstop = "$&tstop"
+  set tfrom = "$&tfrom"
   reset
   let best[1] = -1
   let code = 0
   while code < 8
     alterparam code = $&code
     reset
-    tran 5p 400n 0 10p
-    meas tran vo avg v(vout) from=300n to=400n
-    meas tran bn avg v(vbn) from=300n to=400n
-    meas tran bp avg v(vbp) from=300n to=400n
+    tran 5p $tstop 0 10p
+    meas tran vo avg v(vout) from=$tfrom to=$tstop
+    meas tran bn avg v(vbn) from=$tfrom to=$tstop
+    meas tran bp avg v(vbp) from=$tfrom to=$tstop
     let pd = (v(emf)-v(in))*v(in)/50
-    meas tran pdel avg pd from=300n to=400n
-    let s = vector(28)*0
+    meas tran pdel avg pd from=$tfrom to=$tstop
+    let s = vector(24)*0
     let s[0] = vecmax(abs(v(gn1)))
     let s[1] = vecmax(abs(v(dp)))
     let s[2] = vecmax(abs(v(gn2)))
@@ -88,26 +97,52 @@ foreach case 1 2 3 4
     let s[5] = vecmax(abs(v(dp)-v(vout)))
     let s[6] = vecmax(abs(v(gp2)-v(vout)))
     let s[7] = vecmax(abs(v(dn)-v(vout)))
-    let s[8] = vecmax(abs(v(xbias.tap1)))
-    let s[9] = s[8]
-    let s[10] = vecmax(abs(v(xbias.tap2)))
-    let s[11] = s[10]
-    let s[12] = vecmax(abs(v(xbias.tap1)-v(xbias.peak)))
-    let s[13] = s[12]
-    let s[14] = vecmax(abs(v(xbias.tap2)-v(xbias.peak)))
-    let s[15] = s[14]
-    let s[16] = vecmax(abs(v(xbias.tap4)-v(xbias.tap3)))
-    let s[17] = vecmax(abs(v(xbias.tap3)))
-    let s[18] = s[16]
-    let s[19] = vecmax(abs(v(xbias.tap4)))
-    let s[20] = vecmax(abs(v(xbias.tap3)-v(xbias.negative)))
-    let s[21] = s[20]
-    let s[22] = vecmax(abs(v(xbias.tap4)-v(xbias.negative)))
-    let s[23] = s[22]
-    let s[24] = vecmax(abs(v(xbias.negative)))
-    let s[25] = s[24]
-    let s[26] = vecmax(abs(v(vdp)-v(xbias.shift)))
-    let s[27] = vecmax(abs(v(vout)-v(xbias.shift)))
+    * gate stress of a symmetric bias device is taken to the worse of its two ends
+    let a = vecmax(abs(v(xbias.tap4)-v(xbias.tap3)))
+    let b = vecmax(abs(v(xbias.tap4)))
+    let s[8] = (a+b+abs(a-b))/2
+    let s[9] = vecmax(abs(v(xbias.tap3)))
+    let a = vecmax(abs(v(xbias.tap3)-v(xbias.tap4)))
+    let b = vecmax(abs(v(xbias.tap3)))
+    let s[10] = (a+b+abs(a-b))/2
+    let s[11] = vecmax(abs(v(xbias.tap4)))
+    let a = vecmax(abs(v(xbias.boost3)-v(xbias.negative)))
+    let b = vecmax(abs(v(xbias.boost3)-v(xbias.tap3)))
+    let s[12] = (a+b+abs(a-b))/2
+    let s[13] = vecmax(abs(v(xbias.tap3)-v(xbias.negative)))
+    let a = vecmax(abs(v(xbias.boost4)-v(xbias.negative)))
+    let b = vecmax(abs(v(xbias.boost4)-v(xbias.tap4)))
+    let s[14] = (a+b+abs(a-b))/2
+    let s[15] = vecmax(abs(v(xbias.tap4)-v(xbias.negative)))
+    let a = vecmax(abs(v(xbias.boost4)-v(xbias.boost3)))
+    let b = vecmax(abs(v(xbias.boost4)-v(xbias.negative)))
+    let s[16] = (a+b+abs(a-b))/2
+    let s[17] = vecmax(abs(v(xbias.negative)-v(xbias.boost3)))
+    let a = vecmax(abs(v(xbias.boost3)-v(xbias.boost4)))
+    let b = vecmax(abs(v(xbias.boost3)-v(xbias.negative)))
+    let s[18] = (a+b+abs(a-b))/2
+    let s[19] = vecmax(abs(v(xbias.negative)-v(xbias.boost4)))
+    let a = vecmax(abs(v(vout)-v(xbias.negative)))
+    let b = vecmax(abs(v(vout)))
+    let s[20] = (a+b+abs(a-b))/2
+    let s[21] = vecmax(abs(v(xbias.negative)))
+    let a = vecmax(abs(v(vdp)-v(xbias.shift)))
+    let b = vecmax(abs(v(vdp)-v(vout)))
+    let s[22] = (a+b+abs(a-b))/2
+    let s[23] = vecmax(abs(v(vout)-v(xbias.shift)))
+    let jv = vector(2)*0
+    let jv[0] = vecmax(v(xbias.tap3)-v(vout))
+    let a = vecmax(v(xbias.tap4)-v(vout))
+    let jv[0] = (jv[0]+a+abs(jv[0]-a))/2
+    let a = vecmax(v(xbias.boost3)-v(vout))
+    let jv[0] = (jv[0]+a+abs(jv[0]-a))/2
+    let a = vecmax(v(xbias.boost4)-v(vout))
+    let jv[0] = (jv[0]+a+abs(jv[0]-a))/2
+    let a = vecmax(v(xbias.negative)-v(vout))
+    let jv[0] = (jv[0]+a+abs(jv[0]-a))/2
+    let jv[1] = -vecmin(v(xbias.negative))
+    let a = -vecmin(v(xbias.shift))
+    let jv[1] = (jv[1]+a+abs(jv[1]-a))/2
     set tp = $curplot
     set vo = "$&vo"
     set bn = "$&bn"
@@ -117,6 +152,7 @@ foreach case 1 2 3 4
     if $case = 4
       let worst = (worst + {$tp}.s + abs(worst - {$tp}.s))/2
     end
+    let junction = (junction + {$tp}.jv + abs(junction - {$tp}.jv))/2
     destroy $tp
     let pce = 100*$vo*$vo/rl/pav
     let s11 = 10*log10(1-$pdel/pav)
@@ -139,13 +175,20 @@ end
 
 * STRESS AT 10 DBM INTO 450 OHM, WORST OVER THE CODES
 let i = 0
-foreach device mn1 mn2 mp1 mp2 mc1 mc2 mr1 mr2 ma1 ma2 mb1 mb2 mn mf
+foreach device mn1 mn2 mp1 mp2 ma1 ma2 mb1 mb2 mg1 mg2 mn mf
   let g = worst[$&i]
   let d = worst[$&i+1]
   echo "vgs_peak_$device = $&g"
   echo "vds_peak_$device = $&d"
   let i = i + 2
 end
+
+* JUNCTIONS, WORST OVER EVERY CASE AND CODE
+* p+ of the negative supply above its well on vout, and n+ below vss
+let jp = junction[0]
+let jn = junction[1]
+echo "junction_forward_p_v = $&jp"
+echo "junction_forward_n_v = $&jn"
 
 * SETTLING AFTER A CODE STEP, 6 DBM
 alterparam pin_dbm = 6

@@ -13,12 +13,13 @@ XFE in rfp rfn lxp lxn frontend
 
 * BRIDGE
 XDUT rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp 0 bridge
-CWDP dp 0 20f
-CWDN dn 0 20f
+CWDP dp 0 25f
+CWDN dn 0 25f
 CWN1 gn1 0 10f
 CWN2 gn2 0 10f
-CWP1 gp1 0 15f
-CWP2 gp2 0 15f
+CWP1 gp1 0 10f
+CWP2 gp2 0 10f
+CWO vout 0 20f
 VBN vbn 0 0.6
 VBP vbp 0 0.1
 RL vout 0 {rload}

@@ -3,14 +3,16 @@ calibrate: whole core with the calibration logic, RF power-up, search, window an
 .include $ROOT/benches/frontend.spice
 .include $ROOT/circuits/harvest_core.spice
 .include $ROOT/circuits/harvest_cal.spice
-.model harvest_cal_logic d_cosim simulation="$ROOT/build/cosim/harvest_cal_cosim.so"
+.model harvest_cal_logic d_cosim simulation="$ROOT/build/cosim/harvest_cal_cosim.so" delay=10p
 
 * TIMING
 * Power-up 0.5 us, start at 520 ns, search up to 5 us, window 0.3 us after
 * done. The forced-code staircase (8 x 350 ns) runs only where a row reads it.
+* Control edges stay off the 50 ns clock grid: a PWL corner on the same time
+* point as a clock edge stalled the time step in ngspice.
 .param frequency=2.4e9
 .param t_start=520n
-.param t_stair=5.9u
+.param t_stair=5.93u
 .param t_code=350n
 .param staircase={((pin_dbm == 6) && (rload == 250)) || ((pin_dbm == 10) && (rload == 450)) ? 1 : 0}
 .param t_stop={t_stair + staircase * 8 * t_code}
@@ -38,7 +40,7 @@ Xlogic clk rst_n start cmp force code0 code1 code2 sel0 sel1 sel2 sel3 sel4 sel5
 Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_source clk 1k
 Cclk clk 0 10f
-Vrst rst_source 0 pwl(0 0 200n 0 201n {vdd})
+Vrst rst_source 0 pwl(0 0 210n 0 211n {vdd})
 Rrst rst_source rst_n 1k
 Crst rst_n 0 10f
 Vstart start_source 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vdd})
@@ -62,7 +64,9 @@ Ccode2 code2 0 10f
 .save v(emf) v(in) v(vout) v(start) v(done) i(vddc) i(vprobe_lxp)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(xcore.dp) v(xcore.dn) v(xcore.gn1) v(xcore.gn2) v(xcore.gp1) v(xcore.gp2)
-+ v(xcore.vbn) v(xcore.vbp)
++ v(xcore.vbn) v(xcore.vbp) v(xcore.vdp)
++ v(xcore.xbias.tap3) v(xcore.xbias.tap4) v(xcore.xbias.boost3) v(xcore.xbias.boost4)
++ v(xcore.xbias.negative) v(xcore.xbias.shift)
 
 .control
 run
@@ -76,22 +80,55 @@ echo "t_done = $&t_done" >> scalars.txt
 echo "iddc = $&iddc" >> scalars.txt
 
 * STRESS OVER THE WHOLE RUN
-let vgs_mn1 = vecmax(abs(v(xcore.gn1)))
-let vgs_mn2 = vecmax(abs(v(xcore.gn2)))
+* Gate and drain to the netlisted source of every bridge and bias device.
+let vgs_mn1 = vecmax(abs(v(xcore.gn1) - 0))
+let vds_mn1 = vecmax(abs(v(xcore.dp) - 0))
+let vgs_mn2 = vecmax(abs(v(xcore.gn2) - 0))
+let vds_mn2 = vecmax(abs(v(xcore.dn) - 0))
 let vgs_mp1 = vecmax(abs(v(xcore.gp1) - v(vout)))
-let vgs_mp2 = vecmax(abs(v(xcore.gp2) - v(vout)))
-let vds_mn1 = vecmax(abs(v(xcore.dp)))
-let vds_mn2 = vecmax(abs(v(xcore.dn)))
 let vds_mp1 = vecmax(abs(v(xcore.dp) - v(vout)))
+let vgs_mp2 = vecmax(abs(v(xcore.gp2) - v(vout)))
 let vds_mp2 = vecmax(abs(v(xcore.dn) - v(vout)))
+let vgs_ma1 = vecmax(abs(v(xcore.xbias.tap4) - v(xcore.xbias.tap3)))
+let vds_ma1 = vecmax(abs(0 - v(xcore.xbias.tap3)))
+let vgs_ma2 = vecmax(abs(v(xcore.xbias.tap3) - v(xcore.xbias.tap4)))
+let vds_ma2 = vecmax(abs(0 - v(xcore.xbias.tap4)))
+let vgs_mb1 = vecmax(abs(v(xcore.xbias.boost3) - v(xcore.xbias.negative)))
+let vds_mb1 = vecmax(abs(v(xcore.xbias.tap3) - v(xcore.xbias.negative)))
+let vgs_mb2 = vecmax(abs(v(xcore.xbias.boost4) - v(xcore.xbias.negative)))
+let vds_mb2 = vecmax(abs(v(xcore.xbias.tap4) - v(xcore.xbias.negative)))
+let vgs_mg1 = vecmax(abs(v(xcore.xbias.boost4) - v(xcore.xbias.boost3)))
+let vds_mg1 = vecmax(abs(v(xcore.xbias.negative) - v(xcore.xbias.boost3)))
+let vgs_mg2 = vecmax(abs(v(xcore.xbias.boost3) - v(xcore.xbias.boost4)))
+let vds_mg2 = vecmax(abs(v(xcore.xbias.negative) - v(xcore.xbias.boost4)))
+let vgs_mn = vecmax(abs(v(vout) - v(xcore.xbias.negative)))
+let vds_mn = vecmax(abs(0 - v(xcore.xbias.negative)))
+let vgs_mf = vecmax(abs(v(xcore.vdp) - v(xcore.xbias.shift)))
+let vds_mf = vecmax(abs(v(vout) - v(xcore.xbias.shift)))
 echo "vgs_mn1 = $&vgs_mn1" >> scalars.txt
-echo "vgs_mn2 = $&vgs_mn2" >> scalars.txt
-echo "vgs_mp1 = $&vgs_mp1" >> scalars.txt
-echo "vgs_mp2 = $&vgs_mp2" >> scalars.txt
 echo "vds_mn1 = $&vds_mn1" >> scalars.txt
+echo "vgs_mn2 = $&vgs_mn2" >> scalars.txt
 echo "vds_mn2 = $&vds_mn2" >> scalars.txt
+echo "vgs_mp1 = $&vgs_mp1" >> scalars.txt
 echo "vds_mp1 = $&vds_mp1" >> scalars.txt
+echo "vgs_mp2 = $&vgs_mp2" >> scalars.txt
 echo "vds_mp2 = $&vds_mp2" >> scalars.txt
+echo "vgs_ma1 = $&vgs_ma1" >> scalars.txt
+echo "vds_ma1 = $&vds_ma1" >> scalars.txt
+echo "vgs_ma2 = $&vgs_ma2" >> scalars.txt
+echo "vds_ma2 = $&vds_ma2" >> scalars.txt
+echo "vgs_mb1 = $&vgs_mb1" >> scalars.txt
+echo "vds_mb1 = $&vds_mb1" >> scalars.txt
+echo "vgs_mb2 = $&vgs_mb2" >> scalars.txt
+echo "vds_mb2 = $&vds_mb2" >> scalars.txt
+echo "vgs_mg1 = $&vgs_mg1" >> scalars.txt
+echo "vds_mg1 = $&vds_mg1" >> scalars.txt
+echo "vgs_mg2 = $&vgs_mg2" >> scalars.txt
+echo "vds_mg2 = $&vds_mg2" >> scalars.txt
+echo "vgs_mn = $&vgs_mn" >> scalars.txt
+echo "vds_mn = $&vds_mn" >> scalars.txt
+echo "vgs_mf = $&vgs_mf" >> scalars.txt
+echo "vds_mf = $&vds_mf" >> scalars.txt
 
 * LOCKED CODE
 let t_window = t_done + 300n
@@ -119,14 +156,14 @@ let t_end = time[length(time) - 1]
 if t_end > 8u
   let code = 0
   dowhile code < 8
-    let t_from = 5.9u + code * 350n + 200n
-    let t_to = 5.9u + code * 350n + 340n
+    let t_from = 5.93u + code * 350n + 200n
+    let t_to = 5.93u + code * 350n + 340n
     meas tran vout_code avg v(vout) from=$&t_from to=$&t_to
     echo "vout_code{$&code} = $&vout_code" >> scalars.txt
     let code = code + 1
   end
-  let step_start = mean(time lt (5.9u + 3 * 350n - 50n)) * length(time)
-  let step_end = mean(time lt (5.9u + 4 * 350n)) * length(time)
+  let step_start = mean(time lt (5.93u + 3 * 350n - 50n)) * length(time)
+  let step_end = mean(time lt (5.93u + 4 * 350n)) * length(time)
 end
 
 * WINDOW AFTER LOCK

@@ -3,7 +3,7 @@ startup: core from rest with the control supply off, RF at pin_dbm into rload
 .include $ROOT/benches/frontend.spice
 .include $ROOT/circuits/harvest_core.spice
 .include $ROOT/circuits/harvest_cal.spice
-.model harvest_cal_logic d_cosim simulation="$ROOT/build/cosim/harvest_cal_cosim.so"
+.model harvest_cal_logic d_cosim simulation="$ROOT/build/cosim/harvest_cal_cosim.so" delay=10p
 
 .param frequency=2.4e9
 .param t_stop=700n

@@ -12,7 +12,7 @@
 .include circuits/comparator.spice
 .include circuits/harvest_core.spice
 .include circuits/harvest_cal.spice
-.model harvest_cal_logic d_cosim simulation="build/cosim/harvest_cal_cosim.so"
+.model harvest_cal_logic d_cosim simulation="build/cosim/harvest_cal_cosim.so" delay=10p
 
 .param emf={sqrt(8 * 50 * 1e-3 * pow(10, pin_dbm / 10))}
 Brf emf 0 V={emf} * min(time / 20n, 1) * sin(2 * 3.14159265358979 * frequency * time)

@@ -15,8 +15,8 @@ XCR2 lxn dn sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7 $ 1.04 pF
 * Each branch is driven from the opposite input for the extra half cycle.
 XCN1 rfn gn1 sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF, about 0.75 of the input swing on the gate
 XCN2 rfp gn2 sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF
-XCP1 rfn gp1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pF, 0.7 of the input swing, keeps the PMOS gate stress at 10 dBm under 1.95 V
-XCP2 rfp gp2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pF
+XCP1 rfn gp1 sky130_fd_pr__cap_mim_m3_1 w=21.07 l=21.07 $ 0.9 pF, holds the PMOS gate stress at 10 dBm near 1.9 V
+XCP2 rfp gp2 sky130_fd_pr__cap_mim_m3_1 w=21.07 l=21.07 $ 0.9 pF
 
 * GATE FEEDS
 XRN1 vbn gn1 vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kOhm, 1% of the input power at 6 dBm

@@ -80,13 +80,14 @@ proc harvest_report::figures {folder pin_dbm rload vdd} {
         set source_drain [lmap out [column $window v_out] value $drain_values {expr {$out - $value}}]
         lappend pfet_on {*}[turn_on_voltages $times $source_gate $source_drain $pfet_threshold]
     }
-    if {[llength $nfet_on] == 0 || [llength $pfet_on] == 0} {
-        error "no switch turned on in the window"
+    # At low power the gate drive may never reach threshold, and then there
+    # is no turn-on to read.
+    foreach label {nfet pfet} levels [list $nfet_on $pfet_on] {
+        if {[llength $levels] > 0} {
+            dict set result turn_on_${label}_mv [expr {1e3 * [list_mean $levels]}]
+            dict set result turn_on_${label}_worst_mv [expr {1e3 * [lindex [worst_abs [list $label $levels]] 1]}]
+        }
     }
-    dict set result turn_on_nfet_mv [expr {1e3 * [list_mean $nfet_on]}]
-    dict set result turn_on_pfet_mv [expr {1e3 * [list_mean $pfet_on]}]
-    dict set result turn_on_nfet_worst_mv [expr {1e3 * [lindex [worst_abs [list n $nfet_on]] 1]}]
-    dict set result turn_on_pfet_worst_mv [expr {1e3 * [lindex [worst_abs [list p $pfet_on]] 1]}]
 
     # STRESS
     set vgs {}

@@ -117,6 +117,17 @@ test report-5 {no forced codes gives no shortfall} -setup {
     file delete -force $folder
 } -result 0
 
+test report-9 {a gate drive that never reaches threshold gives no turn-on} -setup {
+    write_run $folder
+} -body {
+    set harvest_report::nfet_threshold 2.0
+    set figures [harvest_report::figures $folder 0 250 1.8]
+    list [dict exists $figures turn_on_nfet_mv] [dict exists $figures turn_on_pfet_mv]
+} -cleanup {
+    set harvest_report::nfet_threshold 0.45
+    file delete -force $folder
+} -result {0 1}
+
 test report-6 {two select lines high fails} -setup {
     write_run $folder
     set channel [open [file join $folder scalars.txt] a]
