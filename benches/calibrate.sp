@@ -8,8 +8,8 @@ calibrate: whole core with the calibration logic, RF power-up, search, window an
 * TIMING
 * Power-up 0.5 us, start at 520 ns, search up to 5 us, window 0.3 us after
 * done. The forced-code staircase (8 x 350 ns) runs only where a row reads it.
-* Control edges stay off the 50 ns clock grid: a PWL corner on the same time
-* point as a clock edge stalled the time step in ngspice.
+* Control edges stay off the 50 ns clock grid, and the code bits change 2 ns
+* apart. Two source corners a rounding error apart stall ngspice's time step.
 .param frequency=2.4e9
 .param t_start=520n
 .param t_stair=5.93u
@@ -52,14 +52,15 @@ Cforce force 0 10f
 Vcode0 code0_source 0 pulse(0 {vdd} {t_stair + t_code} 1n 1n {t_code - 1n} {2 * t_code})
 Rcode0 code0_source code0 1k
 Ccode0 code0 0 10f
-Vcode1 code1_source 0 pulse(0 {vdd} {t_stair + 2 * t_code} 1n 1n {2 * t_code - 1n} {4 * t_code})
+Vcode1 code1_source 0 pulse(0 {vdd} {t_stair + 2 * t_code + 2n} 1n 1n {2 * t_code - 1n} {4 * t_code})
 Rcode1 code1_source code1 1k
 Ccode1 code1 0 10f
-Vcode2 code2_source 0 pulse(0 {vdd} {t_stair + 4 * t_code} 1n 1n {4 * t_code - 1n} {8 * t_code})
+Vcode2 code2_source 0 pulse(0 {vdd} {t_stair + 4 * t_code + 4n} 1n 1n {4 * t_code - 1n} {8 * t_code})
 Rcode2 code2_source code2 1k
 Ccode2 code2 0 10f
 
-.tran 5p {t_stop} 0 10p
+* 20 ps moved PCE by 0.25 points against 5 ps (make step-study)
+.tran 5p {t_stop} 0 20p
 
 .save v(emf) v(in) v(vout) v(start) v(done) i(vddc) i(vprobe_lxp)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)

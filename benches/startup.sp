@@ -26,7 +26,8 @@ Vddc vddc 0 pwl(0 0 {t_stop} 0 {t_stop + 1u} {vdd})
 Xlogic 0 0 0 cmp 0 0 0 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en sample swap strobe busy done vddc 0 harvest_cal
 
 .save v(vout) v(xcore.vbn) v(xcore.vbp)
-.tran 5p {t_stop} 0 10p
+* 20 ps moved PCE by 0.25 points against 5 ps (make step-study)
+.tran 5p {t_stop} 0 20p
 
 .control
 run

@@ -98,8 +98,11 @@ is, what was done, and the run or test that now covers it.
      - A linear vbp network (b VOUT - a peak) cannot give -0.3 V at 0 dBm and
        still keep the PMOS under 1.95 V at 10 dBm into 450 ohm.
      - serious
-     - See the biasgen notes in ``doc/failures.rst``.
-     - rows stress_vgs and pce_0dbm
+     - The reversed leg is a gate-boosted negative pump on 30 fF taps that
+       only feeds gates, with a limiter gated by vout that holds it near 0 V
+       at high power. vbp follows the DAC through a source follower, and the
+       PMOS coupling cap is 0.9 pF.
+     - rows stress_vgs and pce_0dbm at every corner; biasgen_check bench
    * - 13
      - Strobe kickback on a hold node returned to the divider differs from
        that on a node returned to a stiff tap, and swapping does not cancel
@@ -107,10 +110,13 @@ is, what was done, and the run or test that now covers it.
      - serious
      - The inm cap returns through a replica of the divider's output
        resistance and stray capacitance.
-     - offset bench ``vos_common_mv``
+     - offset bench ``vos_common_mv`` (the part of the offset that swapping
+       does not cancel), 30 samples at every corner
    * - 14
      - A split after the first kept step ends the search, 2.3 points short of
        the best code in a worked slow_cold case.
      - serious
-     - See the logic notes in ``doc/failures.rst``.
-     - logic test case "late split"
+     - A split on any trial tries the code beyond it before the search ends.
+       The worst lock bound over every outcome sequence stays at 50 cycles.
+     - logic test: the worked case locks code 6, 0.6 points short; row
+       cal_vs_best

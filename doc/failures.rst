@@ -49,10 +49,21 @@ Bridge and bias generator
   1.0 pF, which costs about 1.4 points at 6 dBm.
 - A mean of the raw gate voltage read a false 12.6 ns time constant because
   of the RF ripple. Settling is now read from per-cycle means.
-- Open: at 0 dBm and slow_cold the reversed leg gives only about 0 V,
-  because the diode drops (0.35 to 0.45 V) exceed the 0.27 V tap swing, so
-  vbp stays near +0.05 V against an optimum near -0.4 V and the best code
-  gives 17.7%.
+- At 0 dBm and slow_cold the diode-connected negative pump stayed near 0 V,
+  because its thresholds (0.35 to 0.45 V) exceed the 0.27 V tap swing, and
+  the best code gave 17.7%. The rectifiers now have boosted gates, and the
+  100 kOhm resistor from vout to vbp, which drew about 4 uA from the pump,
+  was removed. The best code now gives 23.8% there (biasgen bench, 1.2 us).
+- Larger pump caps (120 to 230 fF) reached only 20.1% at 0 dBm and drove the
+  supply deep enough at 10 dBm to forward-bias the follower source by 0.43 V.
+  The pump went back to 30 fF taps with a limiter gated by vout.
+- Pump wells on vss forward-biased the taps by up to 0.64 V. With the wells on
+  vout they still saw 0.31 to 0.33 V at the start of the RF ramp, so the
+  clamps were widened (0.28 V at slow_cold).
+- The positive detector's clamp forward-biased an n+ junction by 0.36 to
+  0.4 V. The detector was removed and vbn is held from vout through 60 kOhm.
+- The NMOS gate time constant was 73 ns at slow_cold. A 1.5 pF speed-up cap
+  across the DAC-side resistor brought it to 33 ns.
 
 Sense and comparator
 --------------------
@@ -66,14 +77,44 @@ Sense and comparator
 - A static preamplifier (100 to 400 kOhm loads) ahead of a small StrongARM
   had a gain of only 2 to 3 at the strobe, was kicked by 0.55 V and still
   gave more than 8 mV of offset sigma. It was reverted.
-- Open: the first StrongARM (pfet_01v8_lvt pair W 32 um, L 2.5 um, stiff tail)
-  gives 6 to 8 mV of offset sigma over 30 samples, because the pair runs at
-  about 1 V of overdrive and the small latch devices dominate. Its channel
-  charge kicks the floating held nodes by about 0.4 V at every strobe.
+- The first comparator, a StrongARM with a pfet_01v8_lvt pair (W 32 um,
+  L 2.5 um) and a stiff tail, gave 6 to 8 mV of offset sigma over 30
+  samples, because the pair ran at about 1 V of overdrive and the small latch
+  devices dominated. Its channel charge kicked the floating held nodes from
+  0.3 V to 0.7 V at strobe rise and to -0.65 V at strobe fall. It was
+  replaced by a double-tail comparator whose input pair runs from a 128 fF
+  reservoir and stops near threshold, so it integrates at high gm/Id. Offset
+  sigma is now 1.4 mV at typical and slow_cold and 2.1 mV at fast_hot
+  (offset bench, 30 samples), and the held nodes move only upward, together.
+- The reservoir was first 72 fF and ran out before the latch inputs reached
+  the lvt threshold. 98 fF took 29 ns to decide at slow_cold, and 162 fF
+  gave 4.5 mV of sigma at fast_hot, where too much charge lowers the gain.
+  128 fF is the compromise.
+- A latch of 4/1 and 2/0.5 um devices gave 2.7 mV at fast_hot. The latch
+  devices were enlarged.
 
 DAC
 ---
 
-- Open: the mid-tap switches were sized from unloaded DC sweeps. Into the
-  biasgen's load at slow_cold the codes are not monotonic (vdp 0.549 V at
-  code 3 and 0.612 V at code 4).
+- The mid-tap switches were sized from unloaded DC sweeps. Into the
+  biasgen's load at slow_cold the summing network pulled tap 3 down to about
+  0.7 V, where a PMOS with its well on VDDC barely conducts, so the codes
+  were not monotonic (vdp 0.549 V at code 3 and 0.612 V at code 4). Tap 3 is
+  now switched by a wide nfet_01v8_lvt on both outputs, which also removed
+  two local inverters.
+
+Whole-circuit benches
+---------------------
+
+- The forced-code staircase first began at 5.9 us, the same time point as a
+  falling clock edge. ngspice stalled there with the time step at 1e-23 s
+  (trouble at a comparator node) in every run that reached it, with either
+  comparator. A reduced deck (logic, DAC, sense, comparator, biasgen, no RF)
+  showed the same stall at a clock edge that coincided with a logic output
+  change. Giving the co-simulation a 10 ps output delay and moving every
+  bench control edge off the 50 ns clock grid (staircase from 5.93 us) both
+  were needed: the reduced deck ran through with both, and stalled with
+  either alone. Gear integration did not help.
+- The calibrate report first stopped when no gate crossed its turn-on
+  threshold in the window. At 0 dBm the PMOS drive never reaches 0.79 V, so
+  that reading is now left out instead.

@@ -7,6 +7,9 @@ set steps {5 10 20}
 set folder [file normalize build/step_study]
 file mkdir $folder
 set root [pwd]
+set channel [open benches/step_study.sp r]
+set body [string map [list {$ROOT} $root] [read $channel]]
+close $channel
 
 # DECKS
 set jobs {}
@@ -14,9 +17,9 @@ foreach step $steps {
     set run [file join $folder ps$step]
     file mkdir $run
     set channel [open [file join $run deck.sp] w]
-    puts $channel "step study at $step ps\n.param tmax=${step}p\n.include $root/benches/step_study.sp\n.end"
+    puts $channel "step study at $step ps\n.param tmax=${step}p\n$body\n.end"
     close $channel
-    lappend jobs $step [open "|sh -c {cd $run && ngspice -b deck.sp > run.log 2>&1; echo \$?}" r]
+    lappend jobs $step [open "|sh -c {cd $run && /usr/bin/time -f %U -o cpu.txt ngspice -b deck.sp > run.log 2>&1; echo \$?}" r]
 }
 
 # RESULTS
@@ -33,9 +36,8 @@ foreach {step job} $jobs {
     set times [harvest_meas::column $table window_time]
     lassign [harvest_meas::whole_cycles 2.4e9 [lindex $times 0] [lindex $times end]] start stop
     set vout [harvest_meas::mean $times [harvest_meas::column $table v_out] $start $stop]
-    set log [open [file join $run run.log] r]
-    set cpu unknown
-    regexp {Total CPU time \(seconds\) = ([0-9.]+)} [read $log] -> cpu
+    set log [open [file join $run cpu.txt] r]
+    set cpu [string trim [read $log]]
     close $log
     puts [format "max step %2d ps: PCE %.2f %%, CPU %s s" $step [harvest_meas::pce_pct $vout 250 $pin] $cpu]
 }
