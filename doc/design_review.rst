@@ -21,7 +21,9 @@ is, what was done, and the run or test that now covers it.
        alpha early and hard at VOUT (about 0.8 mW lost at 6 dBm).
      - serious
      - The tuning cap is sized from eq. 9, so the branch input is capacitive
-       and the gate lags the branch current by pi + alpha/2.
+       and the gate lags the branch current by pi + alpha/2 (213 degrees
+       measured at typical against 209). The NMOS still turns on early at
+       the PCE optimum, which stays open in ``doc/failures.rst``.
      - calibrate prints ``gate_lag_deg`` and the drain voltage at each
        turn-on (``turn_on_nfet_mv``, ``turn_on_pfet_mv``); row pce_6dbm
    * - 2

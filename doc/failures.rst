@@ -65,6 +65,15 @@ Bridge and bias generator
 - The NMOS gate time constant was 73 ns at slow_cold. A 1.5 pF speed-up cap
   across the DAC-side resistor brought it to 33 ns.
 
+- Open: at the PCE optimum the NMOS turns on early. At typical and 6 dBm
+  its drain is still at about 0.81 V when its VGS crosses 0.63 V, and at
+  10 dBm into 450 ohm both switches turn on with about 1.46 V across them.
+  The gate lags the branch current by 213 degrees, close to the 209 degrees
+  of eq. 9, so the phase is right and the conduction angle is too wide. The
+  bias sweep prefers gate overdrive to exact zero-voltage turn-on, because
+  the switches are small for their on-resistance. This is left for the
+  corner work with the bias sweep.
+
 Sense and comparator
 --------------------
 

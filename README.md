@@ -29,7 +29,59 @@ with VDDC (1.62 to 1.98 V) for the control parts only.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, no
+extracted layout), from the `signoff run` of `.ci/run` on a clean clone of
+this revision, at a 20 ps maximum step. Corners are typical (tt, 1.80 V,
+27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast_hot (ff, 1.98 V, 85 C, low).
+
+| Figure | Specification | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 62.1% | 63.7% | 57.8% |
+| Locked code, 6 dBm | | 3 | 4 | 2 |
+| Best forced code and its PCE, 6 dBm | | 3, 62.1% | 4, 63.8% | 2, 57.8% |
+| Best forced PCE less calibrated PCE | at most 2 points | 0.0 | 0.0 | 0.0 |
+| Cycles from start to done, 6 dBm | at most 50 | 33 | 34 | 39 |
+| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 36.0% (code 6) | 28.5% (code 7) | 35.2% (code 5) |
+| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.1% (code 0) | 66.9% (code 0) | 59.4% (code 0) |
+| Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.75, 1.59 V | 1.90, 1.75 V | 1.56, 1.47 V |
+| S11 at the source, 6 dBm (stretch) | at most -8 dB | -24.0 dB | -20.0 dB | -29.8 dB |
+| Comparator offset sigma, 30 samples | at most 2.5 mV | 1.39 mV | 1.41 mV | 2.07 mV |
+| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 28.9 uA | | |
+| Offset shared by both swap states, worst of 30 | project row: within 2 mV | -1.37 mV | -0.97 mV | -1.61 mV |
+| Comparator decision at 1 mV, worst of 30 | project row: at most 20 ns | 7.4 ns | 13.9 ns | 6.0 ns |
+| VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 86 ns | 21 ns |
+
+The VDDC current is the transistor figure of the DAC string, sense,
+comparator and output cells. The Verilator logic draws nothing in ngspice,
+so its share is not included and will come from the flow's power report.
+
+Known shortfalls, all listed in `signoff/pending` or below:
+
+- Nothing is drawn yet, so the rows that the specification states on the
+  extracted core are met on the schematic only.
+- The model, the logic bench around it, the reset test, the flow and the
+  planted faults are not built.
+- At the PCE optimum the NMOS turns on early. At typical and 6 dBm its drain
+  is still at 0.81 V (mean over the window) when its VGS crosses 0.63 V,
+  so the switch is not zero-voltage at turn-on, although the gate lags the
+  branch current by 213 degrees against the 209 degrees that eq. 9 sets.
+  The PMOS turns on within 0.07 V of VOUT. At 10 dBm into 450 ohm both
+  switches turn on hard (about 1.46 V across each at typical).
+- After a forced step from code 2 to 3 the NMOS gate bias settles to 4% in
+  157 ns at typical and 209 ns at slow_cold (per-cycle means), which is a
+  time constant of about 50 and 65 ns against the 60 ns budget.
+- The whole-circuit deck holds 106 MOSFETs, above the plan's 85.
+
+One typical `calibrate` run at 6 dBm into 250 ohm (8.73 us with the forced
+codes) took 1,304 s of CPU and 436 MB of peak memory (`/usr/bin/time -v`,
+run beside the CI run on the same machine). `.ci/run` took 42 minutes on 8 cores, of
+which `signoff run` took 41 (12 calibrate runs of 7 to 25 CPU minutes each,
+90 offset runs and 3 start-up runs), about 233 CPU minutes in all. The maximum-step study (`make step-study`, code 3 forced, typical)
+gave 62.30%, 62.15% and 62.05% PCE at 5, 10 and 20 ps, so the benches use
+20 ps. The CPU time hardly changed with the step (143, 127 and 131 s), because
+the logic's edges and the source corners, not the step limit, set most time
+points.
 
 ## Use
 
@@ -51,14 +103,14 @@ that everything that failed is listed in `signoff/pending`, which CI prints.
 | Block | File | Ports | MOSFETs |
 |---|---|---|---|
 | bridge | `circuits/bridge.spice` | rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp vss | 4 |
-| biasgen | `circuits/biasgen.spice` | rfp rfn vout vdp vdn vbn vbp vss | BIASGEN_COUNT |
+| biasgen | `circuits/biasgen.spice` | rfp rfn vout vdp vdn vbn vbp vss | 8 |
 | dac | `circuits/dac.spice` | sel0 .. sel7 vdp vdn vref vddc vss | 28 |
 | sense | `circuits/sense.spice` | vout en sample swap vref vdh inp inm vddc vss | 12 |
 | comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 26 |
 | harvest_cal | `rtl/harvest_cal.sv`, `circuits/harvest_cal.spice` | clk rst_n start cmp force code_in[2:0] sel[7:0] en sample swap strobe busy done | 28 (output cells) |
 | harvest_core | `circuits/harvest_core.spice` | rfp rfn lxp lxn vout sel0 .. sel7 en sample swap strobe cmp vddc vss | |
 
-The whole-circuit deck holds CORE_COUNT MOSFETs, above the 85 that the plan
+The whole-circuit deck holds 106 MOSFETs, above the 85 that the plan
 allowed. The DAC switches its upper taps with PMOS devices that need local
 inverters, and each of the 14 logic outputs passes through one kit inverter
 (sky130_fd_sc_hd__inv_1 on VDDC) standing for the synthesised logic's output
