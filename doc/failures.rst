@@ -123,7 +123,11 @@ Whole-circuit benches
   change. Giving the co-simulation a 10 ps output delay and moving every
   bench control edge off the 50 ns clock grid (staircase from 5.93 us) both
   were needed: the reduced deck ran through with both, and stalled with
-  either alone. Gear integration did not help.
+  either alone. Gear integration, rshunt and gmin did not help.
+- The whole-circuit runs then stalled the same way at 8.03 us, where code
+  bit 0 falls and code bit 1 rises. The two pulse sources compute that corner
+  by different sums, so their breakpoints lie a rounding error apart. The
+  code bits now change 2 ns apart, and every staircase run completes.
 - The calibrate report first stopped when no gate crossed its turn-on
   threshold in the window. At 0 dBm the PMOS drive never reaches 0.79 V, so
   that reading is now left out instead.
