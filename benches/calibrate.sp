@@ -7,15 +7,26 @@ calibrate: whole core with the calibration logic, RF power-up, search, window an
 
 * TIMING
 * Power-up 0.5 us, start at 520 ns, search up to 5 us, window 0.3 us after
-* done. The forced-code staircase (8 x 350 ns) runs only where a row reads it.
+* done. Runs without the forced-code staircase end right after the window.
+* At 6 dBm into 250 ohm the staircase (8 x t_code) follows 20 ns after the
+* window, and t_stair is only its latest start. The stress run at 10 dBm into
+* 450 ohm skips the search and forces the codes from t_start on.
 * Control edges stay off the 50 ns clock grid, and the code bits change 2 ns
 * apart. Two source corners a rounding error apart stall ngspice's time step.
 .param frequency=2.4e9
 .param t_start=520n
-.param t_stair=5.93u
-.param t_code=350n
-.param staircase={((pin_dbm == 6) && (rload == 250)) || ((pin_dbm == 10) && (rload == 450)) ? 1 : 0}
+.param t_code=250n
+.param t_after=300n
+.param search={((pin_dbm == 10) && (rload == 450)) ? 0 : 1}
+.param staircase={((pin_dbm == 6) && (rload == 250)) || (search == 0) ? 1 : 0}
+.param t_stair={search ? 5.93u : t_start}
 .param t_stop={t_stair + staircase * 8 * t_code}
+.csparam search={search}
+.csparam staircase={staircase}
+.csparam t_stair={t_stair}
+.csparam t_code={t_code}
+.csparam t_after={t_after}
+.csparam vdd={vdd}
 
 * RF SOURCE
 * Available power pin_dbm from 50 ohm, envelope rising over 20 ns.
@@ -36,17 +47,18 @@ Vddc vddc 0 pwl(0 0 10n {vdd})
 Xlogic clk rst_n start cmp force code0 code1 code2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en sample swap strobe busy done vddc 0 harvest_cal
 
 * CLOCK AND CONTROLS
-* Each through 1 kOhm into 10 fF, for a real edge.
+* Each through 1 kOhm into 10 fF, for a real edge. Start stays low when the
+* search is skipped.
 Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_source clk 1k
 Cclk clk 0 10f
 Vrst rst_source 0 pwl(0 0 210n 0 211n {vdd})
 Rrst rst_source rst_n 1k
 Crst rst_n 0 10f
-Vstart start_source 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vdd})
+Vstart start_source 0 pwl(0 0 {t_start} 0 {t_start + 1n} {search * vdd})
 Rstart start_source start 1k
 Cstart start 0 10f
-Vforce force_source 0 pwl(0 0 {t_stair} 0 {t_stair + 1n} {vdd})
+Vforce force_source 0 pwl(0 0 {t_stair} 0 {t_stair + 1n} {staircase * vdd})
 Rforce force_source force 1k
 Cforce force 0 10f
 Vcode0 code0_source 0 pulse(0 {vdd} {t_stair + t_code} 1n 1n {t_code - 1n} {2 * t_code})
@@ -64,137 +76,169 @@ Ccode2 code2 0 10f
 
 .save v(emf) v(in) v(vout) v(start) v(done) i(vddc) i(vprobe_lxp)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
-+ v(xcore.dp) v(xcore.dn) v(xcore.gn1) v(xcore.gn2) v(xcore.gp1) v(xcore.gp2)
-+ v(xcore.vbn) v(xcore.vbp) v(xcore.vdp)
-+ v(xcore.xbias.tap3) v(xcore.xbias.tap4) v(xcore.xbias.boost3) v(xcore.xbias.boost4)
-+ v(xcore.xbias.negative) v(xcore.xbias.shift)
++ v(xcore.gn1) v(xcore.gp1) v(xcore.vbn) v(xcore.vbp)
 
 .control
+
+* STRESSED DEVICES
+* One a line: device, gate, drain and netlisted source.
+set stressed = ( mn1 v(xcore.gn1) v(xcore.dp) 0
++ mn2 v(xcore.gn2) v(xcore.dn) 0
++ mp1 v(xcore.gp1) v(xcore.dp) v(vout)
++ mp2 v(xcore.gp2) v(xcore.dn) v(vout)
++ ma1 v(xcore.xbias.tap4) 0 v(xcore.xbias.tap3)
++ ma2 v(xcore.xbias.tap3) 0 v(xcore.xbias.tap4)
++ mb1 v(xcore.xbias.boost3) v(xcore.xbias.tap3) v(xcore.xbias.negative)
++ mb2 v(xcore.xbias.boost4) v(xcore.xbias.tap4) v(xcore.xbias.negative)
++ mg1 v(xcore.xbias.boost4) v(xcore.xbias.negative) v(xcore.xbias.boost3)
++ mg2 v(xcore.xbias.boost3) v(xcore.xbias.negative) v(xcore.xbias.boost4)
++ mn v(vout) 0 v(xcore.xbias.negative)
++ mrn v(xcore.xbias.vrn) v(xcore.xbias.vrn) 0
++ mst v(vout) v(xcore.vbn) v(xcore.xbias.steal)
++ mfl v(xcore.xbias.floor) v(vout) v(xcore.vbn)
++ mrp v(xcore.vbp) v(xcore.vbp) v(vout) )
+
+let device = 1
+dowhile device < $#stressed
+  let net = device + 1
+  dowhile net <= device + 3
+    save $stressed[$&net]
+    let net = net + 1
+  end
+  let device = device + 4
+end
+
+* RUN
+* With the search the run stops at the first rise of done. It then ends
+* t_after later, or at 6 dBm into 250 ohm the staircase sources are moved to
+* start 20 ns after the window, which keeps them off the clock grid as done
+* follows a clock edge. The stop time carries 2 ns of margin, because $&
+* prints only six digits.
+let stair_at = t_stair
+if search = 1
+  stop when v(done) > 0.8
+end
 run
+if search = 1
+  let t_end = time[length(time) - 1] + t_after + 2n
+  delete all
+  if staircase = 1
+    let stair_at = t_end + 20n
+    let edge = stair_at + 1n
+    alter @vforce[pwl] = [ 0 0 $&stair_at 0 $&edge $&vdd ]
+    let width = t_code - 1n
+    let delay = stair_at + t_code
+    let period = 2 * t_code
+    alter @vcode0[pulse] = [ 0 $&vdd $&delay 1n 1n $&width $&period ]
+    let width = 2 * t_code - 1n
+    let delay = stair_at + 2 * t_code + 2n
+    let period = 4 * t_code
+    alter @vcode1[pulse] = [ 0 $&vdd $&delay 1n 1n $&width $&period ]
+    let width = 4 * t_code - 1n
+    let delay = stair_at + 4 * t_code + 4n
+    let period = 8 * t_code
+    alter @vcode2[pulse] = [ 0 $&vdd $&delay 1n 1n $&width $&period ]
+    let t_end = stair_at + 8 * t_code
+  end
+  stop when time > $&t_end
+  resume
+end
+echo "search = $&search" > scalars.txt
+echo "staircase = $&staircase" >> scalars.txt
 
 * SEARCH
-meas tran t_start when v(start)=0.8 rise=1
-meas tran t_done when v(done)=0.8 rise=1
-meas tran iddc avg i(vddc) from=$&t_start to=$&t_done
-echo "t_start = $&t_start" > scalars.txt
-echo "t_done = $&t_done" >> scalars.txt
-echo "iddc = $&iddc" >> scalars.txt
+if search = 1
+  meas tran t_start when v(start)=0.8 rise=1
+  meas tran t_done when v(done)=0.8 rise=1
+  meas tran iddc avg i(vddc) from=$&t_start to=$&t_done
+  echo "t_start = $&t_start" >> scalars.txt
+  echo "t_done = $&t_done" >> scalars.txt
+  echo "iddc = $&iddc" >> scalars.txt
+end
 
 * STRESS OVER THE WHOLE RUN
-* Gate and drain to the netlisted source of every bridge and bias device.
-let vgs_mn1 = vecmax(abs(v(xcore.gn1) - 0))
-let vds_mn1 = vecmax(abs(v(xcore.dp) - 0))
-let vgs_mn2 = vecmax(abs(v(xcore.gn2) - 0))
-let vds_mn2 = vecmax(abs(v(xcore.dn) - 0))
-let vgs_mp1 = vecmax(abs(v(xcore.gp1) - v(vout)))
-let vds_mp1 = vecmax(abs(v(xcore.dp) - v(vout)))
-let vgs_mp2 = vecmax(abs(v(xcore.gp2) - v(vout)))
-let vds_mp2 = vecmax(abs(v(xcore.dn) - v(vout)))
-let vgs_ma1 = vecmax(abs(v(xcore.xbias.tap4) - v(xcore.xbias.tap3)))
-let vds_ma1 = vecmax(abs(0 - v(xcore.xbias.tap3)))
-let vgs_ma2 = vecmax(abs(v(xcore.xbias.tap3) - v(xcore.xbias.tap4)))
-let vds_ma2 = vecmax(abs(0 - v(xcore.xbias.tap4)))
-let vgs_mb1 = vecmax(abs(v(xcore.xbias.boost3) - v(xcore.xbias.negative)))
-let vds_mb1 = vecmax(abs(v(xcore.xbias.tap3) - v(xcore.xbias.negative)))
-let vgs_mb2 = vecmax(abs(v(xcore.xbias.boost4) - v(xcore.xbias.negative)))
-let vds_mb2 = vecmax(abs(v(xcore.xbias.tap4) - v(xcore.xbias.negative)))
-let vgs_mg1 = vecmax(abs(v(xcore.xbias.boost4) - v(xcore.xbias.boost3)))
-let vds_mg1 = vecmax(abs(v(xcore.xbias.negative) - v(xcore.xbias.boost3)))
-let vgs_mg2 = vecmax(abs(v(xcore.xbias.boost3) - v(xcore.xbias.boost4)))
-let vds_mg2 = vecmax(abs(v(xcore.xbias.negative) - v(xcore.xbias.boost4)))
-let vgs_mn = vecmax(abs(v(vout) - v(xcore.xbias.negative)))
-let vds_mn = vecmax(abs(0 - v(xcore.xbias.negative)))
-let vgs_mf = vecmax(abs(v(xcore.vdp) - v(xcore.xbias.shift)))
-let vds_mf = vecmax(abs(v(vout) - v(xcore.xbias.shift)))
-echo "vgs_mn1 = $&vgs_mn1" >> scalars.txt
-echo "vds_mn1 = $&vds_mn1" >> scalars.txt
-echo "vgs_mn2 = $&vgs_mn2" >> scalars.txt
-echo "vds_mn2 = $&vds_mn2" >> scalars.txt
-echo "vgs_mp1 = $&vgs_mp1" >> scalars.txt
-echo "vds_mp1 = $&vds_mp1" >> scalars.txt
-echo "vgs_mp2 = $&vgs_mp2" >> scalars.txt
-echo "vds_mp2 = $&vds_mp2" >> scalars.txt
-echo "vgs_ma1 = $&vgs_ma1" >> scalars.txt
-echo "vds_ma1 = $&vds_ma1" >> scalars.txt
-echo "vgs_ma2 = $&vgs_ma2" >> scalars.txt
-echo "vds_ma2 = $&vds_ma2" >> scalars.txt
-echo "vgs_mb1 = $&vgs_mb1" >> scalars.txt
-echo "vds_mb1 = $&vds_mb1" >> scalars.txt
-echo "vgs_mb2 = $&vgs_mb2" >> scalars.txt
-echo "vds_mb2 = $&vds_mb2" >> scalars.txt
-echo "vgs_mg1 = $&vgs_mg1" >> scalars.txt
-echo "vds_mg1 = $&vds_mg1" >> scalars.txt
-echo "vgs_mg2 = $&vgs_mg2" >> scalars.txt
-echo "vds_mg2 = $&vds_mg2" >> scalars.txt
-echo "vgs_mn = $&vgs_mn" >> scalars.txt
-echo "vds_mn = $&vds_mn" >> scalars.txt
-echo "vgs_mf = $&vgs_mf" >> scalars.txt
-echo "vds_mf = $&vds_mf" >> scalars.txt
+let device = 1
+dowhile device < $#stressed
+  let gate = device + 1
+  let drain = device + 2
+  let source = device + 3
+  let peak = vecmax(abs($stressed[$&gate] - $stressed[$&source]))
+  echo "vgs_$stressed[$&device] = $&peak" >> scalars.txt
+  let peak = vecmax(abs($stressed[$&drain] - $stressed[$&source]))
+  echo "vds_$stressed[$&device] = $&peak" >> scalars.txt
+  let peak = vecmax(abs($stressed[$&gate] - $stressed[$&drain]))
+  echo "vgd_$stressed[$&device] = $&peak" >> scalars.txt
+  let device = device + 4
+end
 
 * LOCKED CODE
-let t_window = t_done + 300n
-let window_end = mean(time lt t_window) * length(time)
-let window_start = mean(time lt (t_done + 100n)) * length(time)
-let sel_level = v(sel0)[window_end]
-echo "sel0 = $&sel_level" >> scalars.txt
-let sel_level = v(sel1)[window_end]
-echo "sel1 = $&sel_level" >> scalars.txt
-let sel_level = v(sel2)[window_end]
-echo "sel2 = $&sel_level" >> scalars.txt
-let sel_level = v(sel3)[window_end]
-echo "sel3 = $&sel_level" >> scalars.txt
-let sel_level = v(sel4)[window_end]
-echo "sel4 = $&sel_level" >> scalars.txt
-let sel_level = v(sel5)[window_end]
-echo "sel5 = $&sel_level" >> scalars.txt
-let sel_level = v(sel6)[window_end]
-echo "sel6 = $&sel_level" >> scalars.txt
-let sel_level = v(sel7)[window_end]
-echo "sel7 = $&sel_level" >> scalars.txt
+if search = 1
+  let t_window = t_done + t_after
+  let window_end = mean(time lt t_window) * length(time)
+  let window_start = mean(time lt (t_done + 100n)) * length(time)
+  let sel_level = v(sel0)[window_end]
+  echo "sel0 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel1)[window_end]
+  echo "sel1 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel2)[window_end]
+  echo "sel2 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel3)[window_end]
+  echo "sel3 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel4)[window_end]
+  echo "sel4 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel5)[window_end]
+  echo "sel5 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel6)[window_end]
+  echo "sel6 = $&sel_level" >> scalars.txt
+  let sel_level = v(sel7)[window_end]
+  echo "sel7 = $&sel_level" >> scalars.txt
+end
 
 * FORCED CODES
-let t_end = time[length(time) - 1]
-if t_end > 8u
+* VOUT is read over the last 90 ns of each code.
+if staircase = 1
   let code = 0
   dowhile code < 8
-    let t_from = 5.93u + code * 350n + 200n
-    let t_to = 5.93u + code * 350n + 340n
+    let t_from = stair_at + (code + 1) * t_code - 100n
+    let t_to = stair_at + (code + 1) * t_code - 10n
     meas tran vout_code avg v(vout) from=$&t_from to=$&t_to
     echo "vout_code{$&code} = $&vout_code" >> scalars.txt
     let code = code + 1
   end
-  let step_start = mean(time lt (5.93u + 3 * 350n - 50n)) * length(time)
-  let step_end = mean(time lt (5.93u + 4 * 350n)) * length(time)
+  let step_start = mean(time lt (stair_at + 3 * t_code - 50n)) * length(time)
+  let step_end = mean(time lt (stair_at + 4 * t_code)) * length(time)
 end
 
 * WINDOW AFTER LOCK
-setplot new
-let window_time = tran1.time[tran1.window_start, tran1.window_end]
-let v_in = tran1.v(in)[tran1.window_start, tran1.window_end]
-let v_emf = tran1.v(emf)[tran1.window_start, tran1.window_end]
-let v_out = tran1.v(vout)[tran1.window_start, tran1.window_end]
-let i_branch = tran1.i(vprobe_lxp)[tran1.window_start, tran1.window_end]
-let v_dp = tran1.v(xcore.dp)[tran1.window_start, tran1.window_end]
-let v_dn = tran1.v(xcore.dn)[tran1.window_start, tran1.window_end]
-let v_gn1 = tran1.v(xcore.gn1)[tran1.window_start, tran1.window_end]
-let v_gn2 = tran1.v(xcore.gn2)[tran1.window_start, tran1.window_end]
-let v_gp1 = tran1.v(xcore.gp1)[tran1.window_start, tran1.window_end]
-let v_gp2 = tran1.v(xcore.gp2)[tran1.window_start, tran1.window_end]
-setscale window_time
-set wr_singlescale
-set wr_vecnames
-wrdata window.dat v_in v_emf v_out i_branch v_dp v_dn v_gn1 v_gn2 v_gp1 v_gp2
+if search = 1
+  setplot new
+  let window_time = tran1.time[tran1.window_start, tran1.window_end]
+  let v_in = tran1.v(in)[tran1.window_start, tran1.window_end]
+  let v_emf = tran1.v(emf)[tran1.window_start, tran1.window_end]
+  let v_out = tran1.v(vout)[tran1.window_start, tran1.window_end]
+  let i_branch = tran1.i(vprobe_lxp)[tran1.window_start, tran1.window_end]
+  let v_gn1 = tran1.v(xcore.gn1)[tran1.window_start, tran1.window_end]
+  setscale window_time
+  set wr_singlescale
+  set wr_vecnames
+  wrdata window.dat v_in v_emf v_out i_branch v_gn1
+  setplot tran1
+end
 
 * BIAS STEP FROM CODE 2 TO 3
-if tran1.t_end > 8u
+* Read after a search only. At 10 dBm into 450 ohm the floor from vout holds
+* vbn, and the step is too small to time.
+if search = 1
+if staircase = 1
   setplot new
   let step_time = tran1.time[tran1.step_start, tran1.step_end]
   let v_gn1 = tran1.v(xcore.gn1)[tran1.step_start, tran1.step_end]
-  let v_gp1 = tran1.v(xcore.gp1)[tran1.step_start, tran1.step_end]
   let v_bn = tran1.v(xcore.vbn)[tran1.step_start, tran1.step_end]
-  let v_bp = tran1.v(xcore.vbp)[tran1.step_start, tran1.step_end]
   setscale step_time
-  wrdata step.dat v_gn1 v_gp1 v_bn v_bp
+  set wr_singlescale
+  set wr_vecnames
+  wrdata step.dat v_gn1 v_bn
+end
 end
 .endc
 

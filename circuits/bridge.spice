@@ -25,9 +25,22 @@ XRP1 vbp gp1 vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kOhm
 XRP2 vbp gp2 vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kOhm
 
 * OUTPUT
-XCO1 vout vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each, 20 pF in all against the ripple at twice the carrier
-XCO2 vout vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCO3 vout vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCO4 vout vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+* Sixteen 24.9 um units, eight on each side of the axis, because a MIM unit is at most 30 um.
+XCO1 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF each, 20.1 pF in all against the ripple at twice the carrier
+XCO2 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO3 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO4 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO5 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO6 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO7 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO8 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO9 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO10 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO11 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO12 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO13 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO14 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO15 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
+XCO16 vout vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ 1.26 pF
 
 .ends bridge

@@ -104,7 +104,7 @@ is, what was done, and the run or test that now covers it.
        only feeds gates, with a limiter gated by vout that holds it near 0 V
        at high power. vbp follows the DAC through a source follower, and the
        PMOS coupling cap is 0.9 pF.
-     - rows stress_vgs and pce_0dbm at every corner; biasgen_check bench
+     - rows stress_vgs and pce_0dbm at every corner; tracking bench
    * - 13
      - Strobe kickback on a hold node returned to the divider differs from
        that on a node returned to a stiff tap, and swapping does not cancel
@@ -122,3 +122,84 @@ is, what was done, and the run or test that now covers it.
        The worst lock bound over every outcome sequence stays at 50 cycles.
      - logic test: the worked case locks code 6, 0.6 points short; row
        cal_vs_best
+
+Second round
+------------
+
+The first cut met every transistor row on the schematic, and its netlists and
+waveforms were then read against the plan, with forced-code runs at typical.
+The plan was revised and read again against the specification. The table
+keeps the numbering of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At a fixed code the bias moved far more with power than the optimum
+       does (vbn up 0.36 V and vout less vbp up 0.88 V from 0 to 10 dBm),
+       so the code tracked power and sat at a DAC rail at 10 dBm. Code 3
+       held from a lock at 6 dBm gave 16.8% at 0 dBm against 35.6% at the
+       best code.
+     - serious
+     - Bias maps with bench sources showed both optima nearly flat with
+       power and moving with their own threshold over the corners. Both
+       biases are now replicas: vbn is an NMOS diode plus a fifth of the
+       DAC tap, vbp sits one PMOS diode below vout. The code covers what
+       the replica does not track.
+     - project row tracking_pts at every corner; the tracking bench prints
+       the best code at 0, 6 and 10 dBm; crossings
+   * - 16
+     - Turn-on was read where VGS crosses a fixed threshold, which called
+       the NMOS 0.81 V early, and cross-conduction was not measured.
+     - minor
+     - The switching bench reads turn-on and turn-off where each switch's
+       drain current crosses 5% of its peak, and the overlap of both
+       switches of a branch. It runs on the schematic, because device
+       current probes do not survive extraction. The threshold reading left
+       the calibrate report.
+     - ``make switching``, figures in the README
+   * - 17
+     - Gate-drain stress was not printed, and no run had RF at high power
+       without VDDC. A bias without a vout term lets the NMOS gate swing
+       far below its drain at 10 dBm into 450 ohm.
+     - serious
+     - VGD is printed beside VGS and VDS. vbn has a floor from vout (a
+       follower from 0.92 vout) and caps that carry it up with vout while RF
+       arrives before VDDC. vbp hangs from vout and needs no VDDC.
+     - project rows stress_vgd and stress_vddc_off at every corner
+   * - 18
+     - The comparator is a double-tail, not the PMOS-input StrongARM of the
+       specification.
+     - serious
+     - Open. The StrongARM with a precharged tail reservoir is later work.
+     - ``signoff/pending``
+   * - 19
+     - The wording "a split on any trial tries the code beyond" allows more
+       than 50 cycles.
+     - minor
+     - The logic allows one trial beyond, after which a split counts as a
+       rejection, as built in the first cut.
+     - logic test over every outcome sequence (worst 50 cycles)
+   * - 20
+     - CI took 43 minutes, with single runs of 25 CPU minutes that time out
+       on a loaded machine.
+     - serious
+     - The stress run forces the codes and skips the search, runs without a
+       staircase end 300 ns after done, forced codes hold 250 ns, and the
+       drawn bridge is extracted with its fingers merged (4 switch devices
+       where the per-finger netlist has 112).
+     - CI time and the slowest run in the README
+   * - 21
+     - A passive vbp node cannot give the DAC half its weight and still
+       pull vbp to -0.3 V at 0 dBm.
+     - serious
+     - The PMOS bias is no longer a passive sum. The replica diode from vout
+       sets vbp, the code trims the NMOS alone, and the DAC lost its vdp
+       output.
+     - tracking_pts; pce_0dbm at slow_cold

@@ -102,8 +102,57 @@ Sense and comparator
 - A latch of 4/1 and 2/0.5 um devices gave 2.7 mV at fast_hot. The latch
   devices were enlarged.
 
+Bias generator against power
+---------------------------
+
+- The first cut's bias generator summed the DAC tap with a share of vout
+  for vbn and level-shifted the DAC for vbp, so at a fixed code vbn rose by
+  0.36 V and vout less vbp by 0.88 V from 0 to 10 dBm. The code did the power
+  tracking and sat at a rail at 10 dBm. Bias maps with bench sources on both
+  gate biases (bridge and front end, 81 points a power and corner) showed
+  the best vbn nearly flat with power and the best vout less vbp nearly flat
+  too (0.75, 0.65 and 0.65 V at 0, 6 and 10 dBm, typical), each moving with
+  its own threshold over the corners. Both biases are now replicas of their
+  switch: vbn from an NMOS diode plus a fifth of the DAC tap, vbp one PMOS
+  diode below vout.
+- A code current sunk from vbp into the negative supply trimmed the PMOS.
+  At 6 dBm vbp sits near 0.1 V, so the sink left saturation and the code
+  moved vout less vbp by only 45 mV over all eight codes. At 0 dBm the same
+  sink loaded the pump, whose output fell from -0.1 to -0.03 V at slow_cold,
+  and PCE there was 19.9%. The sink was removed. The PMOS replica tracks the
+  threshold without a code, and the DAC lost its vdp output.
+- The PMOS switch gates feed about 0.5 uA of DC into vbp through their
+  10 kOhm feeds (the gate means sat 2.5 mV above vbp). Behind 500 kOhm this
+  held vbp 0.1 V above the negative supply at 0 dBm. The pull-down to the
+  pump is now 150 kOhm.
+- At slow_cold and 0 dBm the pump charges the PMOS gate caps through that
+  pull-down and settles in about 1 us. Runs of 500 ns read 19.9% where
+  1.2 us runs read 23.6%. The tracking bench holds code 0 for 1.2 us at
+  0 dBm before the codes are stepped.
+- With vbn flat, the NMOS gate-drain voltage at 10 dBm into 450 ohm reached
+  2.06 to 2.14 V at code 0 with VDDC on and 2.46 V with VDDC off, because
+  the drain rises to 1.7 V while the gate swings 0.9 V below vbn. The first
+  cut's rising vbn had hidden this. A PMOS diode clamp from vout lifted vbn
+  at 10 dBm into 250 ohm as well. A follower from 0.8 vout was too weak
+  against the current stealer (2.08 to 2.14 V), and one from 0.95 vout
+  clipped the codes at 10 dBm into 250 ohm. A 16 um follower from 0.92 vout
+  gives 1.68 to 1.84 V with VDDC on.
+- With VDDC off the gate-drain voltage still peaked at 2.0 to 2.2 V during
+  the 20 ns RF ramp, because vbn lagged vout by 0.2 V. A 1.8 pF cap from
+  vout to vbn and 0.13 pF across the follower divider bring the peak to 1.80
+  to 1.90 V.
+- That cap kicks vbn up at power-up, and the kick decayed through the
+  80 kOhm summing node for several hundred ns, so runs read a high vbn for
+  the first microsecond. The summing resistors were halved to 50 and
+  200 kOhm and the speed-up cap from vdn was matched to the new load.
+
 DAC
 ---
+
+- The DAC block bench first loaded both outputs with 47 kOhm to vss, much
+  heavier than the bias generator, and the step fell below 100 mV with
+  non-monotonic codes at slow_cold. The bench now loads vdn with the bias
+  generator's own input (200 kOhm and 1 pF into a 0.6 V node).
 
 - The mid-tap switches were sized from unloaded DC sweeps. Into the
   biasgen's load at slow_cold the summing network pulled tap 3 down to about
@@ -111,6 +160,47 @@ DAC
   were not monotonic (vdp 0.549 V at code 3 and 0.612 V at code 4). Tap 3 is
   now switched by a wide nfet_01v8_lvt on both outputs, which also removed
   two local inverters.
+
+Layout and extraction
+---------------------
+
+- Setting ``units microns`` before calling the kit's device generators broke
+  their arithmetic, and cells came out without guard rings and with wrong
+  geometry. The scripts keep only ``snap internal``.
+- ``$w/2`` is an integer division in Tcl when w is 1, so the gate stubs of
+  every 1 um device landed on its source strip. The scripts divide by 2.0.
+- Rebuilding over an old layout reloaded the stale .mag and drew every device
+  a second time. The scripts delete or recreate the cell first.
+- A lone metal3 pad on vref was below the minimum area. vref leaves on metal2.
+- ``sys.exit("message")`` in a KLayout script exits 0, so a missing GDS gave
+  no error. The picture script raises an exception instead.
+- signoff refused the bridge's block bench because the deck never uses
+  ``{vdd}``, and the bridge has no supply. The row gives that as its reason.
+- signoff's extraction writes one BSIM4 device per finger, so the bridge's
+  four switches became 112 devices and the whole-circuit runs would have
+  doubled in cost. Magic's ``merge aggressive`` writes ``M=`` with uneven
+  diffusion areas, which ngspice can drop on a subcircuit. The project's own
+  extraction (``make pex``) flattens the kit's device cells as the GDS is
+  read and merges the fingers into the schematic's nf form. PCE at typical
+  is 60.7% with it against 61.7% with the per-finger netlist, because each
+  finger carries its own body resistor network in the kit's model.
+- A flat netlist of the hierarchical bridge put a whole net's diffusion on
+  one finger and counted it twice, because both NMOS switches share one
+  generated cell, and Magic's ``flatten`` cut the coupling caps' top plates
+  off the RF inputs. Flattening the device cells as the GDS is read fixed
+  both.
+- The extracted core lost 8 points at slow_cold and 0 dBm against the
+  schematic (28.0% to 19.2% at 1.2 us). 4 points came from the bridge and
+  most of the rest from the pump, whose 30 fF taps and 15 fF boost caps carry
+  15 and 11 fF of drawn wiring. Retuning the bridge did not help (the tuning
+  cap is at its optimum). The pump caps are now 250 and 130 fF, which cost
+  0.7 points at 10 dBm and gain 2.7 points at 0 dBm at typical.
+- Halving the segment count of one long resistor in the biasgen script
+  shifted the devices to its right under caps placed at fixed x, and the
+  floor net shorted to vout. The segment count was kept and only the length
+  changed. The larger pump caps then overlapped their neighbours, because
+  the generator draws metal3 0.93 um beyond half the cap side, and the caps
+  were spread out.
 
 Whole-circuit benches
 ---------------------

@@ -9,12 +9,6 @@ namespace eval harvest_report {
     variable frequency 2.4e9
     variable cycle 100e-9
     variable source_ohm 50.0
-
-    # Turn-on is read where |VGS| crosses these: the typical-corner thresholds
-    # of a 10/0.15 um switch at 100 nA * W/L and |VDS| 0.1 V (DC sweep), so at
-    # other corners the reading is a little early or late.
-    variable nfet_threshold 0.63
-    variable pfet_threshold 0.79
 }
 
 proc harvest_report::locked_code {values vdd} {
@@ -31,83 +25,57 @@ proc harvest_report::locked_code {values vdd} {
 }
 
 # Figures of one calibrate run, from the files that the deck wrote into folder.
+# The deck states whether it ran the search and the forced-code staircase,
+# and each of those parts must then have left its figures.
 proc harvest_report::figures {folder pin_dbm rload vdd} {
     variable frequency
     variable cycle
     variable source_ohm
-    variable nfet_threshold
-    variable pfet_threshold
 
     set values [read_scalars [file join $folder scalars.txt]]
+    set search [flag $values search]
+    set staircase [flag $values staircase]
     set pin [dbm_to_watts $pin_dbm]
     set result {}
 
     # SEARCH
-    set t_start [scalar $values t_start]
-    set t_done [scalar $values t_done]
-    if {$t_done <= $t_start} {
-        error "done rose at $t_done, before start at $t_start"
+    if {$search} {
+        set t_start [scalar $values t_start]
+        set t_done [scalar $values t_done]
+        if {$t_done <= $t_start} {
+            error "done rose at $t_done, before start at $t_start"
+        }
+        dict set result lock_cycles [expr {int(ceil(($t_done - $t_start) / $cycle - 1e-6))}]
+        dict set result code [locked_code $values $vdd]
+        dict set result iddc_ua [expr {-1e6 * [scalar $values iddc]}]
     }
-    dict set result lock_cycles [expr {int(ceil(($t_done - $t_start) / $cycle - 1e-6))}]
-    dict set result code [locked_code $values $vdd]
-    dict set result iddc_ua [expr {-1e6 * [scalar $values iddc]}]
 
     # WINDOW AFTER LOCK
-    set window [read_table [file join $folder window.dat]]
-    set times [column $window window_time]
-    lassign [whole_cycles $frequency [lindex $times 0] [lindex $times end]] start stop
-    set vout [mean $times [column $window v_out] $start $stop]
-    dict set result vout_v $vout
-    dict set result pce_pct [pce_pct $vout $rload $pin]
+    if {$search} {
+        set window [read_table [file join $folder window.dat]]
+        set times [column $window window_time]
+        lassign [whole_cycles $frequency [lindex $times 0] [lindex $times end]] start stop
+        set vout [mean $times [column $window v_out] $start $stop]
+        dict set result vout_v $vout
+        dict set result pce_pct [pce_pct $vout $rload $pin]
 
-    set current [lmap emf [column $window v_emf] port [column $window v_in] {
-        expr {($emf - $port) / $source_ohm}
-    }]
-    set voltage_phasor [fundamental $times [column $window v_in] $frequency $start $stop]
-    set current_phasor [fundamental $times $current $frequency $start $stop]
-    dict set result s11_db [s11_db $voltage_phasor $current_phasor $source_ohm]
+        set current [lmap emf [column $window v_emf] port [column $window v_in] {
+            expr {($emf - $port) / $source_ohm}
+        }]
+        set voltage_phasor [fundamental $times [column $window v_in] $frequency $start $stop]
+        set current_phasor [fundamental $times $current $frequency $start $stop]
+        dict set result s11_db [s11_db $voltage_phasor $current_phasor $source_ohm]
 
-    set branch [fundamental $times [column $window i_branch] $frequency $start $stop]
-    set gate [fundamental $times [column $window v_gn1] $frequency $start $stop]
-    dict set result gate_lag_deg [lag_deg $gate $branch]
-
-    set nfet_on {}
-    set pfet_on {}
-    foreach drain {v_dp v_dn} ngate {v_gn1 v_gn2} pgate {v_gp1 v_gp2} {
-        set drain_values [column $window $drain]
-        lappend nfet_on {*}[turn_on_voltages $times [column $window $ngate] $drain_values $nfet_threshold]
-        set source_gate [lmap out [column $window v_out] gate [column $window $pgate] {expr {$out - $gate}}]
-        set source_drain [lmap out [column $window v_out] value $drain_values {expr {$out - $value}}]
-        lappend pfet_on {*}[turn_on_voltages $times $source_gate $source_drain $pfet_threshold]
-    }
-    # At low power the gate drive may never reach threshold, and then there
-    # is no turn-on to read.
-    foreach label {nfet pfet} levels [list $nfet_on $pfet_on] {
-        if {[llength $levels] > 0} {
-            dict set result turn_on_${label}_mv [expr {1e3 * [list_mean $levels]}]
-            dict set result turn_on_${label}_worst_mv [expr {1e3 * [lindex [worst_abs [list $label $levels]] 1]}]
-        }
+        set branch [fundamental $times [column $window i_branch] $frequency $start $stop]
+        set gate [fundamental $times [column $window v_gn1] $frequency $start $stop]
+        dict set result gate_lag_deg [lag_deg $gate $branch]
     }
 
     # STRESS
-    set vgs {}
-    set vds {}
-    dict for {name value} $values {
-        if {[string match vgs_* $name]} {
-            dict set vgs [string range $name 4 end] $value
-        } elseif {[string match vds_* $name]} {
-            dict set vds [string range $name 4 end] $value
-        }
-    }
-    lassign [worst_abs $vgs] device peak
-    dict set result vgs_peak_v $peak
-    dict set result vgs_peak_device $device
-    lassign [worst_abs $vds] device peak
-    dict set result vds_peak_v $peak
-    dict set result vds_peak_device $device
+    set result [dict merge $result [stress_peaks $values]]
 
     # FORCED CODES
-    if {[dict exists $values vout_code0]} {
+    if {$staircase} {
         set best_code 0
         set best -1.0
         for {set code 0} {$code < 8} {incr code} {
@@ -120,20 +88,30 @@ proc harvest_report::figures {folder pin_dbm rload vdd} {
         }
         dict set result best_code $best_code
         dict set result best_pce_pct $best
-        dict set result shortfall_pts [expr {$best - [dict get $result pce_pct]}]
+        if {$search} {
+            dict set result shortfall_pts [expr {$best - [dict get $result pce_pct]}]
+        }
     }
 
     # BIAS STEP
-    if {[file exists [file join $folder step.dat]]} {
+    if {$search && $staircase} {
         set step [read_table [file join $folder step.dat]]
         set step_times [column $step step_time]
         set step_at [expr {[lindex $step_times 0] + 50e-9}]
-        foreach name {v_gn1 v_gp1} label {nfet pfet} {
-            lassign [cycle_means $step_times [column $step $name] $frequency] mean_times means
-            dict set result settle_${label}_ns [expr {1e9 * [settle_time $mean_times $means $step_at 0.04]}]
-        }
+        # The code moves the NMOS bias alone, so only its gate is read.
+        lassign [cycle_means $step_times [column $step v_gn1] $frequency] mean_times means
+        dict set result settle_nfet_ns [expr {1e9 * [settle_time $mean_times $means $step_at 0.04]}]
     }
     return $result
+}
+
+# A 0 or 1 that the deck wrote.
+proc harvest_report::flag {values name} {
+    set value [scalar $values $name]
+    if {$value != 0 && $value != 1} {
+        error "scalar $name is $value, not 0 or 1"
+    }
+    return [expr {$value == 1}]
 }
 
 # Means over each whole RF cycle, to take the bias out of the gate swing.
@@ -156,8 +134,9 @@ proc harvest_report::print {figures} {
             puts [format "%s = %.6g" $name $value]
         }
     }
-    puts "stress_vgs_device: [dict get $figures vgs_peak_device]"
-    puts "stress_vds_device: [dict get $figures vds_peak_device]"
+    foreach kind {vgs vds vgd} {
+        puts "stress_${kind}_device: [dict get $figures ${kind}_peak_device]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

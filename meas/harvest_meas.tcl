@@ -270,6 +270,39 @@ proc harvest_meas::worst_abs {series} {
     return [list $worst_name $worst]
 }
 
+# Peak |VGS|, |VDS| and |VGD| over the stressed devices (scalars vgs_DEVICE
+# and so on), each with the device that reached it, and the worst of the
+# three. Every device must carry all three.
+proc harvest_meas::stress_peaks {values} {
+    set peaks {vgs {} vds {} vgd {}}
+    dict for {name value} $values {
+        if {[regexp {^(vgs|vds|vgd)_(\w+)$} $name -> kind device]} {
+            dict set peaks $kind $device $value
+        }
+    }
+    set devices [lsort -unique [concat {*}[lmap kind {vgs vds vgd} {dict keys [dict get $peaks $kind]}]]]
+    if {[llength $devices] == 0} {
+        error "no stress was written"
+    }
+    set result {}
+    set worst {}
+    foreach kind {vgs vds vgd} {
+        foreach device $devices {
+            if {![dict exists $peaks $kind $device]} {
+                error "no scalar ${kind}_$device was written"
+            }
+        }
+        lassign [worst_abs [dict get $peaks $kind]] device peak
+        dict set result ${kind}_peak_v $peak
+        dict set result ${kind}_peak_device $device
+        dict set worst $kind $peak
+    }
+    lassign [worst_abs $worst] kind peak
+    dict set result stress_peak_v $peak
+    dict set result stress_peak_kind $kind
+    return $result
+}
+
 # CROSSINGS
 
 # Times at which values crosses level in the given direction (rise or fall).
@@ -281,7 +314,7 @@ proc harvest_meas::crossings {times values level direction} {
             set up [expr {$previous_value < $level && $value >= $level}]
             set down [expr {$previous_value > $level && $value <= $level}]
             if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-                set share [expr {($level - $previous_value) / ($value - $previous_value)}]
+                set share [expr {double($level - $previous_value) / ($value - $previous_value)}]
                 lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
             }
         }
@@ -291,14 +324,78 @@ proc harvest_meas::crossings {times values level direction} {
     return $found
 }
 
-# Drain-source voltage at each turn-on: the rising crossings of the gate
-# drive (|VGS|) through threshold.
-proc harvest_meas::turn_on_voltages {times drive drain threshold} {
+# Spans {from to} in which values is above level, clipped to the
+# waveform's ends.
+proc harvest_meas::spans {times values level} {
     set result {}
-    foreach time [crossings $times $drive $threshold rise] {
-        lappend result [interpolate $times $drain $time]
+    set from [expr {[lindex $values 0] > $level ? [lindex $times 0] : {}}]
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    set events [lsort -real -index 0 [concat [lmap time $rises {list $time rise}] [lmap time $falls {list $time fall}]]]
+    foreach event $events {
+        lassign $event time direction
+        if {$direction eq "rise"} {
+            set from $time
+        } elseif {$from ne {}} {
+            lappend result [list $from $time]
+            set from {}
+        }
+    }
+    if {$from ne {}} {
+        lappend result [list $from [lindex $times end]]
     }
     return $result
+}
+
+# The spans that two lists of spans share.
+proc harvest_meas::intersect {spans other} {
+    set result {}
+    foreach span $spans {
+        lassign $span from to
+        foreach second $other {
+            lassign $second second_from second_to
+            set shared_from [expr {max($from, $second_from)}]
+            set shared_to [expr {min($to, $second_to)}]
+            if {$shared_to > $shared_from} {
+                lappend result [list $shared_from $shared_to]
+            }
+        }
+    }
+    return $result
+}
+
+proc harvest_meas::span_length {spans} {
+    set total 0.0
+    foreach span $spans {
+        lassign $span from to
+        set total [expr {$total + $to - $from}]
+    }
+    return $total
+}
+
+# Turn-on and turn-off of a switch, read where |current| crosses a share of
+# its peak: the drain-source voltage at each turn-on, the branch current at
+# each turn-off as a share of the peak (the current that the switch leaves to
+# the drain capacitance), and the conducting spans. The kit's drain current
+# probe reads a conducting switch positive whichever way the current flows,
+# so only the magnitude is used.
+proc harvest_meas::switch_edges {times current vds branch share} {
+    set magnitude [lmap value $current {expr {abs($value)}}]
+    set peak [tcl::mathfunc::max {*}$magnitude]
+    if {$peak <= 0} {
+        error "the switch carries no current"
+    }
+    set level [expr {$share * $peak}]
+    set on [crossings $times $magnitude $level rise]
+    set off [crossings $times $magnitude $level fall]
+    if {[llength $on] == 0 || [llength $off] == 0} {
+        error "the switch current never crosses [expr {100 * $share}]% of its peak both ways"
+    }
+    return [dict create \
+        peak $peak \
+        on_vds [lmap time $on {interpolate $times $vds $time}] \
+        off_share [lmap time $off {expr {abs([interpolate $times $branch $time]) / $peak}}] \
+        spans [spans $times $magnitude $level]]
 }
 
 proc harvest_meas::list_mean {values} {

@@ -154,14 +154,79 @@ test crossing-1 {rising and falling crossings of a ramp up and down} {
     list [crossings {0 1 2 3 4} {0 1 2 1 0} 1.5 rise] [crossings {0 1 2 3 4} {0 1 2 1 0} 1.5 fall]
 } {1.5 2.5}
 
-test turn-on-1 {drain voltage read where the drive crosses threshold} -body {
-    # drive rises through 0.5 at t = 0.25 and t = 2.25; drain is 2*t
-    turn_on_voltages {0 1 2 3} {0 2 0 2} {0 2 4 6} 0.5
-} -result {0.5 4.5}
+# SPANS AND SWITCH EDGES
 
-test turn-on-2 {no crossing gives no turn-on} {
-    turn_on_voltages {0 1 2} {0 0.1 0.2} {0 1 2} 0.5
+test spans-1 {spans above a level, one open at each end} {
+    spans {0 1 2 3 4 5 6} {2 0 0 2 2 0 2} 1
+} {{0 0.5} {2.5 4.5} {5.5 6}}
+
+test spans-2 {a level never reached gives no span} {
+    spans {0 1 2} {0 0.5 0} 1
 } {}
+
+test intersect-1 {shared spans of two lists} {
+    intersect {{0 2} {3 5}} {{1 4} {6 7}}
+} {{1 2} {3 4}}
+
+test intersect-2 {the same shared spans in the other order} {
+    intersect {{1 4} {6 7}} {{0 2} {3 5}}
+} {{1 2} {3 4}}
+
+test span-length-1 {total length of spans} {
+    near [span_length {{1 2} {3 4.5}}] 2.5 1e-12
+} 1
+
+# A triangle of current from t = 1 to 3 (peak 10 at t = 2), a drain at
+# 0.1 * t and a branch current that falls from 5 to -2 while the switch turns
+# off, so turn-on reads 0.105 V and turn-off 1.65 of 10.
+proc triangle {} {
+    set times {0 1 2 3 4}
+    return [list $times {0 0 10 0 0} {0.0 0.1 0.2 0.3 0.4} {5 5 5 -2 -2}]
+}
+
+test edges-1 {turn-on and turn-off of a triangle at 5 percent} -body {
+    lassign [triangle] times current vds branch
+    set edges [switch_edges $times $current $vds $branch 0.05]
+    list [dict get $edges peak] [near [lindex [dict get $edges on_vds] 0] 0.105 1e-9] \
+        [near [lindex [dict get $edges off_share] 0] 0.165 1e-9] \
+        [near [span_length [dict get $edges spans]] 1.9 1e-9]
+} -result {10 1 1 1}
+
+test edges-2 {a negative current reads by its magnitude} -body {
+    lassign [triangle] times current vds branch
+    set current [lmap value $current {expr {-$value}}]
+    dict get [switch_edges $times $current $vds $branch 0.05] peak
+} -result 10
+
+test edges-3 {a switch that never turns off fails} -body {
+    switch_edges {0 1 2} {0 1 2} {0 0 0} {0 0 0} 0.05
+} -returnCodes error -match glob -result {*never crosses 5.0% of its peak both ways*}
+
+test edges-4 {a switch with no current fails} -body {
+    switch_edges {0 1 2} {0 0 0} {0 0 0} {0 0 0} 0.05
+} -returnCodes error -match glob -result {*carries no current*}
+
+# STRESS
+
+test stress-1 {worst device of each kind and the worst kind} -body {
+    set figures [stress_peaks {vgs_mn1 1.2 vds_mn1 1.4 vgd_mn1 1.9 vgs_mp1 -1.7 vds_mp1 1.1 vgd_mp1 1.3}]
+    list [dict get $figures vgs_peak_device] [dict get $figures vgs_peak_v] \
+        [dict get $figures vds_peak_device] [dict get $figures vgd_peak_device] \
+        [dict get $figures stress_peak_v] [dict get $figures stress_peak_kind]
+} -result {mp1 1.7 mn1 mn1 1.9 vgd}
+
+test stress-2 {the same worst in the other order} -body {
+    set figures [stress_peaks {vgs_mp1 -1.7 vds_mp1 1.1 vgd_mp1 1.3 vgs_mn1 1.2 vds_mn1 1.4 vgd_mn1 1.9}]
+    list [dict get $figures vgs_peak_device] [dict get $figures vgd_peak_device] [dict get $figures stress_peak_v]
+} -result {mp1 mn1 1.9}
+
+test stress-3 {a device without its gate-drain peak fails} -body {
+    stress_peaks {vgs_mn1 1.2 vds_mn1 1.4 vgd_mn1 1.9 vgs_ma1 0.9 vds_ma1 1.0}
+} -returnCodes error -match glob -result {no scalar vgd_ma1 was written}
+
+test stress-4 {no stress at all fails} -body {
+    stress_peaks {t_done 4e-6}
+} -returnCodes error -match glob -result {no stress was written}
 
 test settle-1 {exponential settling to 1 percent} -body {
     set times {}
