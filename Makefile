@@ -111,18 +111,19 @@ pictures: layout
 	done
 
 # CROSSINGS
-# The shortest bench of each block at every crossing, once, outside CI.
+# The shortest bench of each block at every crossing, once, outside CI. A row
+# missed at a crossing is recorded in its log, and the next bench still runs.
 CROSSING_DIR := build/crossings
 CROSSINGS := ss_cold_low,ss_hot,ff_cold,ff_hot_low,sf,fs,tt_high,tt_low
 CROSSING_CORES ?= 6
 
 crossings: cosim layout pex
 	mkdir -p $(CROSSING_DIR)
-	signoff sim crossings/crossings.toml tracking offset --corner $(CROSSINGS) -j $(CROSSING_CORES) \
+	-signoff sim crossings/crossings.toml tracking offset --corner $(CROSSINGS) -j $(CROSSING_CORES) \
 		--out $(CROSSING_DIR)/blocks > $(CROSSING_DIR)/blocks.log 2>&1
-	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) -j $(CROSSING_CORES) \
+	-signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) -j $(CROSSING_CORES) \
 		--at pin_dbm=0 --at rload=250 --out $(CROSSING_DIR)/startup_0dbm > $(CROSSING_DIR)/startup_0dbm.log 2>&1
-	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) -j $(CROSSING_CORES) \
+	-signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) -j $(CROSSING_CORES) \
 		--at pin_dbm=10 --at rload=450 --out $(CROSSING_DIR)/startup_10dbm > $(CROSSING_DIR)/startup_10dbm.log 2>&1
 
 clean:
