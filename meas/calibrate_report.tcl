@@ -129,28 +129,12 @@ proc harvest_report::cycle_means {times values frequency} {
 }
 
 proc harvest_report::print {figures} {
-    dict for {name value} $figures {
-        if {[string is double -strict $value]} {
-            puts [format "%s = %.6g" $name $value]
-        }
-    }
-    foreach kind {vgs vds vgd} {
-        puts "stress_${kind}_device: [dict get $figures ${kind}_peak_device]"
-    }
+    harvest_meas::print_figures $figures
+    harvest_meas::print_devices $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_PIN_DBM SIGNOFF_RLOAD SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            puts stderr "calibrate report: $name is not set"
-            exit 2
-        }
-    }
-    if {[catch {
+    harvest_meas::report_main calibrate {SIGNOFF_DIR SIGNOFF_PIN_DBM SIGNOFF_RLOAD SIGNOFF_VDD} {
         harvest_report::figures $::env(SIGNOFF_DIR) $::env(SIGNOFF_PIN_DBM) $::env(SIGNOFF_RLOAD) $::env(SIGNOFF_VDD)
-    } figures]} {
-        puts stderr "calibrate report: $figures"
-        exit 1
-    }
-    harvest_report::print $figures
+    } harvest_report::print
 }

@@ -424,3 +424,38 @@ proc harvest_meas::settle_time {times values step tolerance} {
     }
     return [expr {$last - $step}]
 }
+
+# REPORTS
+
+# Every figure that is a number, as "name = value" for signoff to read.
+proc harvest_meas::print_figures {figures} {
+    dict for {name value} $figures {
+        if {[string is double -strict $value]} {
+            puts [format "%s = %.6g" $name $value]
+        }
+    }
+}
+
+# The device behind each stress peak, on lines that signoff does not judge.
+proc harvest_meas::print_devices {figures} {
+    foreach kind {vgs vds vgd} {
+        puts "stress_${kind}_device: [dict get $figures ${kind}_peak_device]"
+    }
+}
+
+# Command line of a report run after a bench. A missing variable exits 2 and
+# a reading that fails exits 1, so signoff never takes a run without figures.
+proc harvest_meas::report_main {label variables script printer} {
+    foreach name $variables {
+        if {![info exists ::env($name)]} {
+            puts stderr "$label report: $name is not set"
+            exit 2
+        }
+    }
+    if {[catch {uplevel #0 $script} figures]} {
+        puts stderr "$label report: $figures"
+        exit 1
+    }
+    {*}$printer $figures
+}
+

@@ -16,19 +16,11 @@ proc harvest_startup::print {figures} {
     foreach name {vgs_peak_v vds_peak_v vgd_peak_v stress_peak_v} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }
-    foreach kind {vgs vds vgd} {
-        puts "stress_${kind}_device: [dict get $figures ${kind}_peak_device]"
-    }
+    harvest_meas::print_devices $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "startup report: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {harvest_startup::figures $::env(SIGNOFF_DIR)} figures]} {
-        puts stderr "startup report: $figures"
-        exit 1
-    }
-    harvest_startup::print $figures
+    harvest_meas::report_main startup SIGNOFF_DIR {
+        harvest_startup::figures $::env(SIGNOFF_DIR)
+    } harvest_startup::print
 }

@@ -46,20 +46,8 @@ proc harvest_switching::figures {folder} {
     return $result
 }
 
-proc harvest_switching::print {figures} {
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "switching report: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {harvest_switching::figures $::env(SIGNOFF_DIR)} figures]} {
-        puts stderr "switching report: $figures"
-        exit 1
-    }
-    harvest_switching::print $figures
+    harvest_meas::report_main switching SIGNOFF_DIR {
+        harvest_switching::figures $::env(SIGNOFF_DIR)
+    } harvest_meas::print_figures
 }

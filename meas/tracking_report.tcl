@@ -82,22 +82,8 @@ proc harvest_tracking::figures {table} {
     return $result
 }
 
-proc harvest_tracking::print {figures} {
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "tracking report: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {
+    harvest_meas::report_main tracking SIGNOFF_DIR {
         harvest_tracking::figures [harvest_meas::read_table [file join $::env(SIGNOFF_DIR) tracking.dat]]
-    } figures]} {
-        puts stderr "tracking report: $figures"
-        exit 1
-    }
-    harvest_tracking::print $figures
+    } harvest_meas::print_figures
 }
