@@ -22,10 +22,11 @@ is, what was done, and the run or test that now covers it.
      - serious
      - The tuning cap is sized from eq. 9, so the branch input is capacitive
        and the gate lags the branch current by pi + alpha/2 (213 degrees
-       measured at typical against 209). The NMOS still turns on early at
-       the PCE optimum, which stays open in ``doc/failures.rst``.
-     - calibrate prints ``gate_lag_deg`` and the drain voltage at each
-       turn-on (``turn_on_nfet_mv``, ``turn_on_pfet_mv``); row pce_6dbm
+       measured at typical against 209). The NMOS still turns on before its
+       drain reaches zero at the PCE optimum, which stays open in
+       ``doc/failures.rst``.
+     - calibrate prints ``gate_lag_deg``; ``make switching`` reads the drain
+       voltage at each turn-on by drain current; row pce_6dbm
    * - 2
      - At 0 dBm and slow_cold the PMOS needs a gate bias below 0 V, which a
        network that sums positive voltages cannot give.

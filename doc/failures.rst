@@ -65,14 +65,21 @@ Bridge and bias generator
 - The NMOS gate time constant was 73 ns at slow_cold. A 1.5 pF speed-up cap
   across the DAC-side resistor brought it to 33 ns.
 
-- Open: at the PCE optimum the NMOS turns on early. At typical and 6 dBm
-  its drain is still at about 0.81 V when its VGS crosses 0.63 V, and at
-  10 dBm into 450 ohm both switches turn on with about 1.46 V across them.
-  The gate lags the branch current by 213 degrees, close to the 209 degrees
-  of eq. 9, so the phase is right and the conduction angle is too wide. The
-  bias sweep prefers gate overdrive to exact zero-voltage turn-on, because
-  the switches are small for their on-resistance. This is left for the
-  corner work with the bias sweep.
+- At the first cut's PCE optimum the NMOS turned on early: read by drain
+  current (``make switching``, 5% of the peak), its drain was still at 0.76
+  to 0.83 V at typical and 6 dBm, and at 10 dBm into 450 ohm both switches
+  of a branch conducted together for 43% of the cycle. With the replica
+  bias at the locked code (code 2, typical, schematic) the NMOS turns on at
+  262 and 274 mV and no branch overlaps at 6 dBm. At 10 dBm into 450 ohm
+  the switches still turn on hard (1.1 to 1.3 V) and overlap for 18 to 21%
+  of the cycle. Open: the remaining early turn-on at 6 dBm is what the bias
+  sweep prefers, because the switches are small for their on-resistance.
+- Open: at 10 dBm into 250 ohm the search locks code 0 at typical and
+  fast_hot. The floor from vout that holds the NMOS gate-drain stress at
+  10 dBm into 450 ohm keeps vbn above the 10 dBm optimum at every code, and
+  codes 0 to 3 lie within 0.3 points. A lower floor would free the codes but
+  take the VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
+  Listed in ``signoff/pending``.
 
 Sense and comparator
 --------------------

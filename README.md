@@ -4,9 +4,11 @@ alsyne-harvest is a 2.4 GHz RF power receiver core for the SKY130 PDK. It is a
 differential class-DE synchronous rectifier with zero-voltage, zero-current
 switching, after Hu et al. (A 2.4-GHz CMOS Differential Class-DE Rectifier
 With Coupled Inductors, Sections II and III). The gates of each branch are AC
-coupled from the opposite input, a peak-detector bias generator moves the gate
-bias with input power, a 3-bit res_high_po string DAC offsets that bias, and a
-hill-climb calibration in SystemVerilog picks the DAC code at start-up,
+coupled from the opposite input. A bias generator built from diode-connected
+devices sets both gate biases and follows input power: a gate-boosted
+negative peak detector on capacitive taps of the inputs, and a diode-connected
+replica of each switch. A 3-bit res_high_po string DAC offsets the NMOS bias,
+and a hill-climb calibration in SystemVerilog picks the DAC code at start-up,
 because process and temperature move the thresholds and with them the
 conduction angle.
 
@@ -16,8 +18,8 @@ conduction angle.
                            │                               ▼
                            ├────────► gate coupling ─► bridge ─────► VOUT ──► RL
                            └─► biasgen ─► VBN, VBP ─►  (2 x nfet/pfet,   │
-                                  ▲                     C_R, C_O)        │
-                     VDP, VDN ────┘                                      ▼
+                                  ▲  ▲                  C_R, C_O)        │
+                          VDN ────┘  └──── VOUT ◄──────────────────────────┤
  dac ◄── sel[7:0] ── harvest_cal ◄── cmp ── comparator ◄── sense (VOUT/2, series hold cap)
   └── VREF 0.3 V ──────────────────────────────────────────────────────────┘
                       ▲ clk 10 MHz, start (power-on reset), force, code_in
@@ -27,100 +29,170 @@ The balun and the coupled inductors are lumped bench models with a Q of 30
 (`benches/frontend.spice`). Everything right of them is the core, on VSS,
 with VDDC (1.62 to 1.98 V) for the control parts only.
 
+## Bias against power
+
+The best gate biases were mapped with bench sources on both gates (bridge and
+front end, 81 points for each power and corner). The best NMOS gate bias and
+the best PMOS source-gate bias both stay nearly flat from 0 to 10 dBm, and
+each moves with its own threshold over process and temperature (PMOS about
+0.7, 0.9 and 0.5 V at typical, slow_cold and fast_hot). The bias generator
+therefore copies the switch thresholds instead of summing the detected peak:
+
+- vbn is an NMOS diode (the switch length, 6 uA from VDDC) plus a fifth of
+  the DAC tap, about 30 mV a code. A VOUT-gated stealer lowers it by about
+  0.1 V at 10 dBm, and a follower from 0.92 VOUT holds it up at 10 dBm into
+  450 ohm, where the drain reaches 1.7 V, so the gate-drain voltage stays
+  under the stress limit. The follower needs no VDDC.
+- vbp sits one PMOS diode below VOUT. At low power the diode is off and a
+  60 kOhm pull-down takes vbp to the negative supply.
+
+The code only trims what the replica does not track, so the code that is best
+at 6 dBm stays within a fraction of a point of the best at 0 and 10 dBm
+(row tracking_pts). The PMOS is trimmed by its replica alone, and the DAC has
+a single output.
+
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no
-extracted layout), from the `signoff run` of `.ci/run` on a clean clone of
-this revision, at a 20 ps maximum step. Corners are typical (tt, 1.80 V,
-27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
-fast_hot (ff, 1.98 V, 85 C, low).
+Every figure below comes from the `.ci/run` of commit c95c425 on a clean
+clone, at a 20 ps maximum step. The bridge, bias generator and DAC are their
+extracted layouts (capacitance only), and the sense block, comparator and
+logic output cells are schematics, which is why signoff's own table calls
+these runs schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
+85 C, low).
 
 | Figure | Specification | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 62.1% | 63.7% | 57.8% |
-| Locked code, 6 dBm | | 3 | 4 | 2 |
-| Best forced code and its PCE, 6 dBm | | 3, 62.1% | 4, 63.8% | 2, 57.8% |
-| Best forced PCE less calibrated PCE | at most 2 points | 0.0 | 0.0 | 0.0 |
-| Cycles from start to done, 6 dBm | at most 50 | 33 | 34 | 39 |
-| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 36.0% (code 6) | 28.5% (code 7) | 35.2% (code 5) |
-| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.1% (code 0) | 66.9% (code 0) | 59.4% (code 0) |
-| Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.75, 1.59 V | 1.90, 1.75 V | 1.56, 1.47 V |
-| S11 at the source, 6 dBm (stretch) | at most -8 dB | -24.0 dB | -20.0 dB | -29.8 dB |
+| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 58.8% | 57.5% |
+| Locked code, 6 dBm | | 2 | 4 | 2 |
+| Best forced code and its PCE, 6 dBm | | 2, 59.4% | 2, 59.1% | 2, 57.5% |
+| Best forced PCE less calibrated PCE | at most 2 points | 0.0 | 0.36 | 0.0 |
+| Cycles from start to done, 6 dBm | at most 50 | 49 | 34 | 49 |
+| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.8% (code 2) | 28.1% (code 5) | 41.2% (code 2) |
+| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.6% (code 0) | 64.9% (code 4) | 61.7% (code 0) |
+| Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.73, 1.73 V | 1.73, 1.78 V | 1.71, 1.66 V |
+| Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.71 V | 1.82 V | 1.71 V |
+| Peak VGS, VDS or VGD, 10 dBm, 450 ohm, VDDC off | project row stress_vddc_off: at most 1.95 V | 1.81 V | 1.83 V | 1.76 V |
+| Loss at 0 or 10 dBm of the code best at 6 dBm | project row tracking_pts: at most 3 points | 0.15 | 1.51 | 0.25 |
+| Best code at 0, 6 and 10 dBm (tracking bench) | | 2, 2, 0 | 4, 2, 2 | 2, 2, 0 |
+| S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.1 dB | -17.2 dB |
 | Comparator offset sigma, 30 samples | at most 2.5 mV | 1.39 mV | 1.41 mV | 2.07 mV |
-| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 28.9 uA | | |
+| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 32.9 uA | | |
 | Offset shared by both swap states, worst of 30 | project row: within 2 mV | -1.37 mV | -0.97 mV | -1.61 mV |
 | Comparator decision at 1 mV, worst of 30 | project row: at most 20 ns | 7.4 ns | 13.9 ns | 6.0 ns |
-| VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 86 ns | 21 ns |
+| VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 46 ns | 20 ns |
 
-The VDDC current is the transistor figure of the DAC string, sense,
-comparator and output cells. The Verilator logic draws nothing in ngspice,
-so its share is not included and will come from the flow's power report.
+The drawn blocks' own configurations, in the same CI run:
+
+| Configuration | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `signoff/bridge.toml` | PCE at 6 dBm with bench biases, at least 35% | 60.7% | 61.5% | 58.8% |
+| `signoff/biasgen.toml` | vbn step a code, at least 24 mV | 32.0 mV | 29.4 mV | 34.6 mV |
+| `signoff/dac.toml` | DAC step a code, at least 100 mV | 139 mV | 114 mV | 154 mV |
+
+Each passes DRC in KLayout and Magic and LVS, and each catches its planted
+fault (`tests/faults/`): a DAC tap wired to its neighbour's string joint
+fails LVS, and a summing resistor drawn at 12 kOhm instead of 50 kOhm in the
+schematic and layout alike fails the vbn step (11.8 mV).
+
+Extraction costs 3 to 5 points of PCE at 6 dBm against the schematic. The
+tracking bench gives 63.2, 63.9 and 60.3% at the best code on the schematic
+(`signoff sim signoff/harvest.toml tracking --schematic`, this revision) and
+59.1, 58.7 and 57.3% extracted (the CI run), at typical, slow_cold and
+fast_hot. At 0 dBm the same runs give 44.0, 35.2 and 44.6% against 38.4,
+26.4 and 40.9%. About 1 point is the bridge's body networks (see Layout) and
+the rest is drain and gate wiring. The pump's taps carried 15 fF of wiring
+against 30 fF at first, and its caps were enlarged to hold 0 dBm at
+slow_cold.
+
+The switches, read by drain current at 5% of the peak (`make switching`,
+code 2, typical, schematic):
+
+| Case | NMOS VDS at turn-on | PMOS VDS at turn-on | Branch current at turn-off | Both switches on |
+|---|---|---|---|---|
+| 6 dBm, 250 ohm | 262, 274 mV | -147, -256 mV | 46 to 71% of the peak | 0% of the cycle |
+| 10 dBm, 450 ohm | 1.28, 1.12 V | -1.22, -1.29 V | 75 to 116% of the peak | 21.3, 18.5% |
+
+With the first cut's bias the NMOS turned on at 0.76 to 0.83 V at 6 dBm and
+the branches overlapped for 43% at 10 dBm into 450 ohm.
+
+`.ci/run` took about 25 minutes on 8 cores, of which `signoff run
+signoff/harvest.toml` took 1,405 s and the three block configurations 30 s.
+The longest runs are calibrate at 6 dBm into 250 ohm with the staircase
+(19.3 minutes of wall time in that loaded run; 17.3 CPU minutes alone at
+typical) and at 10 dBm into 250 ohm (16.3 minutes wall). The stress run at
+10 dBm into 450 ohm forces the codes without a search and took 7 to 8
+minutes (about 25 CPU minutes in the first cut). In the tolerance study (`make
+tolerance-study`, code 3, typical) reltol 5e-3 moved PCE by 0.07 points at
+50 s of CPU against 121 s, but trtol 3 moved it by 0.35 points and the trtol
+results did not move steadily, so the decks keep ngspice's defaults.
 
 Known shortfalls, all listed in `signoff/pending` or below:
 
-- Nothing is drawn yet, so the rows that the specification states on the
-  extracted core are met on the schematic only.
-- The model, the logic bench around it, the reset test, the flow and the
+- At 10 dBm into 250 ohm the search locks code 0 at typical and fast_hot.
+  The floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
+  450 ohm keeps vbn above the 10 dBm optimum at every code, so codes 0 to 3
+  lie within 0.3 points and the lowest wins. Freeing the codes would take the
+  VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
+- The lock at 6 dBm takes 49 cycles at typical and fast_hot, against 50 for
+  the logic's worst outcome sequence, because the settle checks run while the
+  negative supply and vbn still settle after power-up.
+- The comparator is still the double-tail, not the specified PMOS-input
+  StrongARM. At the crossings it decides in 30.6 ns at ss, -40 C, 1.62 V
+  with capacitors low, and its shared offset reaches -2.27 mV at fs
+  (`doc/crossings.rst`).
+- At 6 dBm the NMOS still turns on with about 0.27 V across it, and at
+  10 dBm into 450 ohm both switches turn on hard.
+- The model, the logic bench around it, the reset test, the flow and two
   planted faults are not built.
-- At the PCE optimum the NMOS turns on early. At typical and 6 dBm its drain
-  is still at 0.81 V (mean over the window) when its VGS crosses 0.63 V,
-  so the switch is not zero-voltage at turn-on, although the gate lags the
-  branch current by 213 degrees against the 209 degrees that eq. 9 sets.
-  The PMOS turns on within 0.07 V of VOUT. At 10 dBm into 450 ohm both
-  switches turn on hard (about 1.46 V across each at typical).
-- After a forced step from code 2 to 3 the NMOS gate bias settles to 4% in
-  157 ns at typical and 209 ns at slow_cold (per-cycle means), which is a
-  time constant of about 50 and 65 ns against the 60 ns budget.
-- The whole-circuit deck holds 106 MOSFETs, above the plan's 85.
-
-One typical `calibrate` run at 6 dBm into 250 ohm (8.73 us with the forced
-codes) took 1,304 s of CPU and 436 MB of peak memory (`/usr/bin/time -v`,
-run beside the CI run on the same machine). `.ci/run` took 42 minutes on 8 cores, of
-which `signoff run` took 41 (12 calibrate runs of 7 to 25 CPU minutes each,
-90 offset runs and 3 start-up runs), about 233 CPU minutes in all. The maximum-step study (`make step-study`, code 3 forced, typical)
-gave 62.30%, 62.15% and 62.05% PCE at 5, 10 and 20 ps, so the benches use
-20 ps. The CPU time hardly changed with the step (143, 127 and 131 s), because
-the logic's edges and the source corners, not the step limit, set most time
-points.
 
 ## Use
 
-Run the typical calibration bench (6 dBm into 250 ohm):
+Build the co-simulation library, the layouts and their extraction, then run
+the typical calibration bench (6 dBm into 250 ohm):
 
+    make cosim layout pex
     make calibrate
 
-Run the tests (the Tcl measurement package and the calibration logic):
+Run the tests (the Tcl measurement package, the finger merge and the
+calibration logic):
 
     make test
 
 The project needs `signoff`, the sign-off tool installed on this machine
-(`signoff help`). `make signoff` runs it whole on `signoff/harvest.toml`.
-Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`, which CI prints.
+(`signoff help`). `make signoff` runs it whole on `signoff/harvest.toml`,
+and `.ci/run` runs it on every configuration in `signoff/`. Its last line
+decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which CI prints.
+
+Longer runs outside CI are make targets: `make crossings` (the shortest
+benches at the crossings, results in `doc/crossings.rst`), `make switching`
+(switch turn-on and turn-off by drain current, schematic), `make step-study`
+and `make tolerance-study` (time step and tolerances against PCE), and
+`make pictures` (the layout PNGs in `doc/`).
 
 ## Blocks
 
 | Block | File | Ports | MOSFETs |
 |---|---|---|---|
 | bridge | `circuits/bridge.spice` | rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp vss | 4 |
-| biasgen | `circuits/biasgen.spice` | rfp rfn vout vdp vdn vbn vbp vss | 8 |
-| dac | `circuits/dac.spice` | sel0 .. sel7 vdp vdn vref vddc vss | 28 |
+| biasgen | `circuits/biasgen.spice` | rfp rfn vout vdn vbn vbp vddc vss | 11 |
+| dac | `circuits/dac.spice` | sel0 .. sel7 vdn vref vddc vss | 14 |
 | sense | `circuits/sense.spice` | vout en sample swap vref vdh inp inm vddc vss | 12 |
 | comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 26 |
 | harvest_cal | `rtl/harvest_cal.sv`, `circuits/harvest_cal.spice` | clk rst_n start cmp force code_in[2:0] sel[7:0] en sample swap strobe busy done | 28 (output cells) |
 | harvest_core | `circuits/harvest_core.spice` | rfp rfn lxp lxn vout sel0 .. sel7 en sample swap strobe cmp vddc vss | |
 
-The whole-circuit deck holds 106 MOSFETs, above the 85 that the plan
-allowed. The DAC switches its upper taps with PMOS devices that need local
-inverters, and each of the 14 logic outputs passes through one kit inverter
-(sky130_fd_sc_hd__inv_1 on VDDC) standing for the synthesised logic's output
-cells.
+The whole-circuit deck holds 95 MOSFETs. Each of the 14 logic outputs passes
+through one kit inverter (sky130_fd_sc_hd__inv_1 on VDDC), which stands for
+the synthesised logic's output cells.
 
 The comparator is a double-tail dynamic comparator: a pfet_01v8_lvt input
 pair integrates from a 128 fF reservoir charged to VDDC, and an NMOS latch
 regenerates the result into a NAND latch. A plain StrongARM with the same
 input pair gave 6 to 8 mV of offset sigma and kicked the held nodes by 0.4 V
-(see `doc/failures.rst`).
+(see `doc/failures.rst`). The PMOS-input StrongARM of the specification is
+not built yet and stands in `signoff/pending`.
 
 The logic runs in ngspice through d_cosim around a Verilator model built from
 `rtl/harvest_cal.sv` by `make cosim`. The sequence is the one of the
@@ -128,16 +200,55 @@ architecture plan: start at code 3, settle checks, two strobes a trial with
 the inputs swapped, a retry one code further after any split, and force with
 code_in as an override.
 
+## Layout
+
+The bridge, bias generator and DAC are drawn by one Magic Tcl script each
+(`layout/NAME.tcl`, `make layout` into `build/layout/`) from the kit's device
+generators, and each has its own configuration of kind analog
+(`signoff/NAME.toml`) with DRC, LVS, extraction and one row on the block
+alone. Every port, and every inner net that a bench probes, is labelled on
+metal in the top cell.
+
+| Block | Area | Extracted devices | Wiring capacitors | Row of its own |
+|---|---|---|---|---|
+| bridge | 24,400 um2 | 4 MOSFETs, 22 MIM, 4 resistors | 29 (1,652 fF) | PCE at least 35% at 6 dBm with bench biases |
+| biasgen | 13,660 um2 | 11 MOSFETs, 8 MIM, 26 resistor segments | 110 (408 fF) | vbn step at least 24 mV a code |
+| dac | 3,860 um2 | 14 MOSFETs, 14 resistors (2 dummies) | 137 (175 fF) | DAC step at least 100 mV a code |
+
+- bridge (`doc/bridge.png`): mirror-symmetric about the differential axis.
+  Each switch is a row of 10 um fingers in a tap ring (substrate taps on VSS
+  around the NMOS, well taps on VOUT around the PMOS), with drain and source
+  straps on metal2 and the drain node on metal3 to the tuning cap. The
+  tuning and coupling caps sit beside their switches, and the 20 pF output
+  cap is 16 units, half on each side.
+- biasgen (`doc/biasgen.png`): one device row over a metal2 channel, one
+  track a net, with the MIM caps below. The two pump halves are mirror
+  images with the hold cap between them, and every pump PMOS has its well on
+  VOUT through its own ring.
+- dac (`doc/dac.png`): the twelve string segments in one row with a dummy
+  at each end, and the switches under the string in tap order.
+
+signoff's own extraction writes one device per finger, which gives the
+bridge 112 MOSFETs. `make pex` extracts the bridge flat with Magic
+(capacitors down to 1 fF) and merges the fingers into the schematic's nf form
+(`scripts/extract.tcl`, `scripts/merge_fingers.tcl`), and the bridge's
+`[[cell]]` points signoff at that netlist. It keeps 99.8% of Magic's wiring
+capacitance. PCE of the bridge bench at typical is 60.7% with it and 61.7%
+with the per-finger netlist, because every finger carries its own body
+resistor network in the kit's model; the ngspice time fell from 17.5 to
+1.1 s. The biasgen and DAC are single-finger and use signoff's extraction.
+
 ## Benches
 
 | Bench | File | What it does |
 |---|---|---|
-| calibrate | `benches/calibrate.sp` | Front end, core and logic: 0.5 us power-up, start, the search, a 0.3 us window after done, and where a row reads it each code forced for 350 ns. `meas/calibrate_report.tcl` turns the run's files into figures. |
+| calibrate | `benches/calibrate.sp` | Front end, core and logic: 0.5 us power-up, start, the search, and a 0.3 us window after done, where the run ends. At 6 dBm into 250 ohm each code is then forced for 250 ns. At 10 dBm into 450 ohm the search is skipped and the eight codes are forced from 520 ns. `meas/calibrate_report.tcl` turns the run's files into figures. |
+| tracking | `benches/tracking.sp` | Bridge, biasgen and DAC with the select lines driven from the bench: every code at 0, 6 and 10 dBm into 250 ohm, as a staircase after 1.2 us (0 dBm) or 0.8 us of settling. `meas/tracking_report.tcl` gives tracking_pts and the best code at each power. |
 | offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh, in both swap states |
-| startup | `benches/startup.sp` | Core from rest at 0 dBm into 250 ohm with VDDC held at 0 V |
+| startup | `benches/startup.sp` | Core from rest with VDDC held at 0 V: the rise of VOUT at 0 dBm into 250 ohm, and the peak VGS, VDS and VGD of every bridge and bias device at 10 dBm into 450 ohm (`meas/startup_report.tcl`) |
+| switching | `benches/switching.sp` | Schematic only, `make switching`: turn-on and turn-off of each switch where its drain current crosses 5% of its peak, and the overlap of both switches of a branch |
+| bridge, biasgen, dac | `benches/NAME.sp` | One short bench a drawn block, in its own configuration |
 | bridge_bias | `benches/bridge_bias.sp` | Plain ngspice: gate biases from bench sources against PCE |
-| biasgen_check | `benches/biasgen_check.sp` | Plain ngspice: bridge and biasgen with bench DAC taps, PCE per code |
-| dac_check | `benches/dac_check.sp` | Plain ngspice: DAC taps per code and settling |
 | step_study | `benches/step_study.sp` | `make step-study`: PCE against the maximum time step |
 
 The RF source is a 2.4 GHz sine behind 50 ohm whose envelope rises over
@@ -147,6 +258,6 @@ voltage and current at the source port over whole RF cycles.
 
 ## Tools
 
-ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with tcltest, and
-`signoff`. `.ci/run` installs the Debian packages it calls and expects the
-EDA tools of the machine image.
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+Tcl 8.6 with tcltest, and `signoff`. `.ci/run` installs the Debian packages it
+calls and expects the EDA tools of the machine image.
