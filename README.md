@@ -54,7 +54,7 @@ a single output.
 ## Results
 
 Every figure below comes from the `.ci/run` of commit c95c425 on a clean
-clone, at a 20 ps maximum step. The bridge, bias generator and DAC are their
+clone, at a 20 ps maximum step, and the run of e8c2613 gave the same figures. The bridge, bias generator and DAC are their
 extracted layouts (capacitance only), and the sense block, comparator and
 logic output cells are schematics, which is why signoff's own table calls
 these runs schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss,
