@@ -194,6 +194,23 @@ if search = 1
   echo "sel7 = $&sel_level" >> scalars.txt
 end
 
+* SEARCH RECORD
+* Code and VOUT 5 ns before each rising clock edge, from start to done.
+if search = 1
+  echo "time_s code vout_v" > search.dat
+  let half = vdd / 2
+  let t_sample = 145n + 100n * ceil((t_start - 145n) / 100n)
+  dowhile t_sample < t_done + 100n
+    let index = mean(time lt t_sample) * length(time)
+    let code_now = (v(sel1)[index] gt half) + 2 * (v(sel2)[index] gt half) + 3 * (v(sel3)[index] gt half)
+    let code_now = code_now + 4 * (v(sel4)[index] gt half) + 5 * (v(sel5)[index] gt half)
+    let code_now = code_now + 6 * (v(sel6)[index] gt half) + 7 * (v(sel7)[index] gt half)
+    let vout_now = v(vout)[index]
+    echo "$&t_sample $&code_now $&vout_now" >> search.dat
+    let t_sample = t_sample + 100n
+  end
+end
+
 * FORCED CODES
 * VOUT is read over the last 90 ns of each code.
 if staircase = 1

@@ -48,7 +48,7 @@ Vsel7 sel7_source 0 pwl(0 0 20n 0 21n {(code == 7) * vdd})
 Rsel7 sel7_source sel7 1k
 Csel7 sel7 0 10f
 
-.save v(vout) v(xcore.dp) v(xcore.dn) i(vprobe_lxp) i(vprobe_lxn)
+.save v(vout) v(xcore.dp) v(xcore.dn) i(vprobe_lxp) i(vprobe_lxn) v(xcore.gn1) v(xcore.gp1)
 + @m.xcore.xbridge.xmn1.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xbridge.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xbridge.xmp1.msky130_fd_pr__pfet_01v8[id]
@@ -67,6 +67,8 @@ let window_time = tran1.time[tran1.window_start, tran1.window_end]
 let v_out = tran1.v(vout)[tran1.window_start, tran1.window_end]
 let v_dp = tran1.v(xcore.dp)[tran1.window_start, tran1.window_end]
 let v_dn = tran1.v(xcore.dn)[tran1.window_start, tran1.window_end]
+let v_gn1 = tran1.v(xcore.gn1)[tran1.window_start, tran1.window_end]
+let v_gp1 = tran1.v(xcore.gp1)[tran1.window_start, tran1.window_end]
 let i_dp = tran1.i(vprobe_lxp)[tran1.window_start, tran1.window_end]
 let i_dn = tran1.i(vprobe_lxn)[tran1.window_start, tran1.window_end]
 let i_mn1 = tran1.@m.xcore.xbridge.xmn1.msky130_fd_pr__nfet_01v8[id][tran1.window_start, tran1.window_end]
@@ -76,7 +78,7 @@ let i_mp2 = tran1.@m.xcore.xbridge.xmp2.msky130_fd_pr__pfet_01v8[id][tran1.windo
 setscale window_time
 set wr_singlescale
 set wr_vecnames
-wrdata switching.dat v_out v_dp v_dn i_dp i_dn i_mn1 i_mn2 i_mp1 i_mp2
+wrdata switching.dat v_out v_dp v_dn v_gn1 v_gp1 i_dp i_dn i_mn1 i_mn2 i_mp1 i_mp2
 .endc
 
 .end

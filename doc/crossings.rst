@@ -102,17 +102,13 @@ At 10 dBm the best code is 0 at six crossings, but codes 0 to 3 lie within
 Comparator
 ----------
 
-The offset bench (comparator in its sense block, 30 fixed-seed samples) was
-run in the same call. The offset sigma holds everywhere. Two project rows are
-missed, both in the double-tail comparator, and both stand in
-``signoff/pending`` for the StrongARM that replaces it:
-
-- decide_time at ss_cold_low: 29.5 to 30.6 ns in all 30 samples against
-  20 ns. The 128 fF tail reservoir is at its low value there, and the
-  decision slows as it did with a 98 fF reservoir in the first cut. A larger
-  reservoir costs offset at fast_hot.
-- offset_common at fs: 3 of 30 samples lie between -2.03 and -2.27 mV
-  against 2 mV.
+The offset bench (StrongARM comparator in its sense block, 30 fixed-seed
+samples) was run at every crossing with ``signoff sim crossings/crossings.toml
+offset``, the same bench that ``make crossings`` runs. Every row holds. The
+thinnest margins are the offset sigma at ss_hot (2.40 mV against 2.5 mV) and
+the shared offset at fs (-1.93 mV against 2 mV). The double-tail comparator
+that the StrongARM replaced missed decide_time at ss_cold_low (29.5 to
+30.6 ns) and offset_common at fs (down to -2.27 mV).
 
 .. list-table:: Offset bench at the crossings (schematic)
    :header-rows: 1
@@ -122,37 +118,37 @@ missed, both in the double-tail comparator, and both stand in
      - Shared offset, range of 30
      - Slowest decision
    * - ss_cold_low
-     - 1.45 mV
-     - -0.76 to 0.54 mV
-     - 30.6 ns (missed)
+     - 1.96 mV
+     - -1.14 to 0.70 mV
+     - 18.8 ns
    * - ss_hot
-     - 1.47 mV
-     - -1.52 to 0.61 mV
-     - 6.9 ns
+     - 2.40 mV
+     - -1.73 to 0.72 mV
+     - 8.9 ns
    * - ff_cold
-     - 1.34 mV
-     - -0.78 to 0.75 mV
-     - 9.0 ns
+     - 1.99 mV
+     - -0.91 to 0.56 mV
+     - 11.5 ns
    * - ff_hot_low
-     - 1.53 mV
-     - -1.61 to 1.67 mV
-     - 8.7 ns
+     - 2.26 mV
+     - -1.73 to 0.90 mV
+     - 13.9 ns
    * - sf
-     - 1.42 mV
-     - -0.68 to 0.75 mV
-     - 9.0 ns
+     - 2.16 mV
+     - -0.86 to 0.51 mV
+     - 10.2 ns
    * - fs
-     - 1.70 mV
-     - -2.27 to 1.52 mV (missed)
-     - 6.8 ns
+     - 2.30 mV
+     - -1.93 to 0.87 mV
+     - 10.5 ns
    * - tt_high
-     - 1.34 mV
-     - -1.20 to 0.75 mV
-     - 6.5 ns
+     - 2.17 mV
+     - -1.04 to 0.56 mV
+     - 9.1 ns
    * - tt_low
-     - 1.43 mV
-     - -1.42 to 0.75 mV
-     - 8.7 ns
+     - 2.18 mV
+     - -1.42 to 0.67 mV
+     - 10.3 ns
 
 Start-up and stress without VDDC
 --------------------------------

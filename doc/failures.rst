@@ -30,6 +30,24 @@ Calibration logic
   points short, and the worst lock bound over every outcome sequence stays at
   50 cycles.
 
+- Icarus runs of the logic bench and the reset test printed their figure
+  only on success, and a stopped run could read as a pass to a make target
+  that looked at the exit status alone. The targets now also require the
+  figure line in each log.
+- Moving the model's power and load for every search started a new steady
+  state each time and nearly doubled the logic bench's run time (200 s with
+  18 operating points). Only the forced staircase moves the model now, and
+  the bench uses 11 points.
+- Sense events stepped on whole nanoseconds raced the sample edge and lost
+  the reset kick at random. They now fall half way between nanoseconds.
+- With the split retry dropped, the logic bench still gave no failure at any
+  corner, because the start code lies within 0.2 points of the best code at
+  every point of the model. The planted logic fault is therefore the output
+  registers taken out of reset, which the reset test catches.
+- OpenSTA infers no clock-gating check on the nor2b that rst_n drives ahead
+  of the dlclkp. This is safe because the latch holds the cleared enable
+  whenever reset is released.
+
 Bridge and bias generator
 -------------------------
 
@@ -108,6 +126,36 @@ Sense and comparator
   128 fF is the compromise.
 - A latch of 4/1 and 2/0.5 um devices gave 2.7 mV at fast_hot. The latch
   devices were enlarged.
+- The PMOS-input StrongARM that replaced the double-tail first ran its tail
+  from a 512 fF reservoir through a 4/0.15 um switch with minimum resets. The
+  tail stayed near 1.2 V and the pair integrated at high overdrive, the held
+  nodes were kicked between 0.05 and 0.81 V, and offset sigma was about 6 mV
+  at typical with several samples at the 12 mV bound of the search.
+- Minimum reset devices on x1 and x2 conducted in reverse early in the
+  integration, because the pair's channel charge pulls x 0.25 to 0.6 V below
+  vss at the strobe edge. With driven inputs their mismatch alone raised
+  sigma from 1.8 to 3.3 mV. The x resets are now 1/1 um.
+- With a 128 fF reservoir behind a 4/0.15 um switch the StrongARM gave sigma
+  2.49, 1.95 and 3.03 mV and decided in 11.3, 29.5 and 9.3 ns (typical,
+  slow_cold, fast_hot), missing sigma at fast_hot and decide_time at
+  slow_cold. The stack needs x above the sum of both thresholds, about 1.1 V
+  at slow_cold, and the tail ended at 1.07 V. A 288 fF reservoir behind a
+  1/0.5 um switch, with latch devices of L 0.35 um, gives 2.18, 1.97 and
+  2.40 mV and 9.6, 14.9 and 8.1 ns.
+- Open: the held node floats while en is low, so the first sample of a
+  search resets it from wherever it floated and kicks vdh through the 2 pF
+  hold cap. vdh recovers with a 50 ns time constant in the 100 ns sample, and
+  the first comparison after it can read tens of mV off (logic bench's sense
+  model). The settle checks and the search's rules bound the effect, and the
+  whole-circuit runs lock within the cal_vs_best row.
+- Open: the 40/3 um input pair presents about 0.67 pF, a third of the 2 pF
+  hold cap where the budget asks for a tenth, because its area sets the
+  offset sigma. The swap's charge sharing cuts the swapped signal to about
+  half. The logic bench models the 0.67 pF and passes.
+- Open: inside its sense block the StrongARM gains about 1.8 mV of sigma
+  (rss) over a bench with driven inputs, against 0.45 mV for the double-tail.
+  Wider swap switches left it unchanged, so the cause is not found. A 0.5/1 um
+  tail switch gave 2.05 mV at fast_hot but took 34 ns at slow_cold.
 
 Bias generator against power
 ---------------------------
@@ -228,3 +276,39 @@ Whole-circuit benches
 - The calibrate report first stopped when no gate crossed its turn-on
   threshold in the window. At 0 dBm the PMOS drive never reaches 0.79 V, so
   that reading is now left out instead.
+
+Model
+-----
+
+- The drain node was stepped by 2 pi/(f N) instead of 1/(f N), so the drain
+  capacitance acted as 62 fF instead of 389 fF, and the branch current was
+  5.2 mA against 8.2 mA on transistors. The step was fixed.
+- A channel conductance linear in overdrive gave about a tenth of the
+  saturation current near threshold, and the NMOS turned on too weakly at
+  the upper codes. The channel is now charge-based (softplus squared, slope
+  factor 1.5) and matches the DC conductance within about 10% from 0.5 to
+  1.2 V.
+- Gate swing taken from the RF input alone was 0.43 V against 0.37 V on
+  transistors, because the drain pulls the gate back through its gate-drain
+  capacitance. The drain bench now measures the drain-to-gate ratios with the
+  switch on, at mid-swing and with the PMOS on.
+- The vbp table was too coarse near the start of the negative pump and its
+  holds too short to settle, so the model gave 32% against 38% at 0 dBm. The
+  grid is now 11 amplitudes by 8 VOUT values, with 250 ns holds below 0.4 V,
+  and the 0 dBm point reads 36.8% against 37.3%.
+- Sampling the source current at one point of each step lagged by half a
+  step and read PCE 0.6 points high at 200 steps. The source is now its mean
+  over each step, within 0.13 points of 3,200 steps. The first close
+  agreement came partly from this error.
+- The junctions' body networks of the extracted bridge give the drain node
+  0.12 to 0.19 mS at 2.4 GHz. As a conductance to ground it gave errors of
+  0.19, 1.34 and 0.16 points. It is now a resistance in series with the drain
+  capacitance, so a held drain burns nothing, and the errors are 0.85, 0.14
+  and 1.00 points (typical, slow_cold, fast_hot).
+- At slow_cold and 0 dBm the model flipped between two states (RF amplitude
+  0.28 and 0.42 V, vbp -0.30 and +0.05 V). The RF amplitude now moves by 30%
+  of its update each cycle, and the point settles in 35 cycles.
+- Open: the model's best code at 6 dBm sits one to two codes above the
+  transistors' (4 against 2 or 3 at typical), because its PCE falls too
+  slowly above code 4. The transistors lose 4.5 points from code 3 to 7, the
+  model about 1. The agreement row is met at the model's best code.

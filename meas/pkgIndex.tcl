@@ -1,4 +1,5 @@
 package ifneeded harvest_meas 1.0 [list source [file join $dir harvest_meas.tcl]]
+package ifneeded harvest_model_bench 1.0 [list source [file join $dir model_bench.tcl]]
 package ifneeded harvest_calibrate_report 1.0 [list source [file join $dir calibrate_report.tcl]]
 package ifneeded harvest_startup_report 1.0 [list source [file join $dir startup_report.tcl]]
 package ifneeded harvest_switching_report 1.0 [list source [file join $dir switching_report.tcl]]

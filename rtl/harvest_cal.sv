@@ -196,9 +196,14 @@ module harvest_cal (
   end
 
   // OUTPUTS
-  // The two strobe cycles are back to back, so the strobe is gated to the low half of the clock:
-  // the comparator then precharges between decisions and decides 50 ns after swap settles.
-  assign strobe = strobe_cycle & ~clk;
+  // The two strobe cycles are back to back, so the strobe is gated to the low half of the clock.
+  // The comparator then precharges between decisions and decides 50 ns after swap settles.
+  harvest_strobe_gate strobe_gate (
+    .clk,
+    .rst_n,
+    .enable (strobe_cycle),
+    .strobe
+  );
 
   assign sel = 8'b1 << (\force ? code_in : code);
 

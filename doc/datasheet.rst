@@ -1,0 +1,241 @@
+alsyne-harvest datasheet
+========================
+
+alsyne-harvest is a 2.4 GHz RF power receiver core for the SKY130 PDK, for a
+batteryless sensor chip charged by a dedicated transmitter. It is a
+differential class-DE synchronous rectifier with zero-voltage, zero-current
+switching, after Hu et al. (A 2.4-GHz CMOS Differential Class-DE Rectifier
+With Coupled Inductors). Each branch has an NMOS and a PMOS switch whose
+gates are AC coupled from the opposite input, so the phase-shift network
+turns each switch on at zero drain voltage and off at zero current. A bias
+generator built from diode-connected replicas of the switches and a
+gate-boosted negative peak detector sets both gate biases and follows input
+power. A 3-bit string DAC trims the NMOS bias, and a hill-climb in
+SystemVerilog picks the DAC code at start-up, because process and
+temperature move the thresholds and with them the conduction angle.
+
+.. code-block:: text
+
+    50 ohm ──► balun ──► RFP ─┬─► L_R (coupled, Q 30) ─► LXP ─┐
+    source    (Q 30)     RFN ─┼─► L_R (coupled, Q 30) ─► LXN ─┤
+                              │                               ▼
+                              ├────────► gate coupling ─► bridge ─────► VOUT ──► RL
+                              └─► biasgen ─► VBN, VBP ─►  (2 x nfet/pfet,   │
+                                     ▲  ▲                  C_R, C_O)        │
+                             VDN ────┘  └──── VOUT ◄──────────────────────────┤
+    dac ◄── sel[7:0] ── harvest_cal ◄── cmp ── comparator ◄── sense (VOUT/2, series hold cap)
+     └── VREF 0.3 V ──────────────────────────────────────────────────────────┘
+                         ▲ clk 10 MHz, start (power-on reset), force, code_in
+
+The balun and the coupled inductors are lumped models with a Q of 30 and lie
+outside the core. Everything right of them is the core, on VSS, with VDDC for
+the control parts only. The rectifier starts and holds its devices within
+their stress limit from RF alone, before VDDC exists.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfp, rfn
+     - RF input
+     - Antiphase inputs from the balun, to the gate coupling and the bias generator's taps
+   * - lxp, lxn
+     - RF input
+     - Branch inputs from the coupled inductors, to the tuning capacitors
+   * - vout
+     - output
+     - Rectified output, with 20 pF on chip, into the load
+   * - vddc
+     - supply
+     - Control supply for the DAC, sense block, comparator and logic
+   * - vss
+     - ground
+     - Ground and substrate
+   * - clk
+     - input
+     - 10 MHz calibration clock
+   * - rst_n
+     - input
+     - Asynchronous reset of the logic, active low
+   * - start
+     - input
+     - A rising edge (from the chip's power-on reset) starts a search
+   * - force, code_in[2:0]
+     - input
+     - With force high, code_in sets the DAC code (test and firmware override)
+   * - busy, done
+     - output
+     - Search running, and code locked
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Carrier frequency
+     - 2.4 GHz
+   * - Available input power (50 ohm source)
+     - 0 to 10 dBm
+   * - Load resistance
+     - 100 to 450 ohm
+   * - VDDC
+     - 1.62 to 1.98 V, or off before the control supply exists
+   * - Temperature
+     - -40 to 85 C
+   * - Calibration clock
+     - 10 MHz
+
+PCE is VOUT^2 / (RL Pin), with Pin the available power of the 50 ohm source
+and the control supply's power excluded.
+
+Operation
+---------
+
+RF arriving on the inputs charges VOUT through the switches' drain
+junctions, then through the switches as the bias generator wakes up, with
+or without VDDC. Once VDDC is up, a rising start begins the search at
+code 3. The logic samples the halved VOUT on a series hold capacitor and
+steps the code. Each trial waits two cycles and strobes the comparator twice,
+once with its inputs swapped, and keeps the new code only when both decisions
+call it better. Settle checks repeat the start code while VOUT still rises, a
+split decision tries the code beyond once, and the search ends at the last
+kept code within 50 cycles. done is then asserted and the code is held. A new
+start edge restarts the search, and force overrides the code at any time.
+
+Figures
+-------
+
+Every row below is held by ``signoff run signoff/harvest.toml`` at each
+corner. typical is tt, 1.80 V, 27 C. slow_cold is ss, 1.62 V, -40 C with
+resistors and capacitors high, and fast_hot is ff, 1.98 V, 85 C with them
+low. "Extracted core" means the bridge, bias generator and DAC as extracted
+layouts (capacitance only), with the sense block, comparator and logic output
+cells as schematics and the logic in d_cosim. Rows marked project are the
+project's own bounds. Sampled rows give the worst of 30 fixed-seed mismatch
+samples. The logic rows are single runs that no corner bears on, and the
+logic bench covers the model parameters of all three corners in its one run.
+
+@@RUN@@
+
+.. include:: results/figures.rst
+
+The calibration at 6 dBm into 250 ohm, in the same run:
+
+@@CAL@@
+
+Model
+-----
+
+The real-number model gives VOUT and PCE against input power, load and code
+from the class-DE relations of Hu et al. (Section II and Appendix B), with
+parameters from block simulations of the extracted bridge, bias generator
+and DAC at the same corner. It is compared with the extracted transistors at
+its best code at 6 dBm into 250 ohm at every corner (row model_agreement
+above).
+
+The curves below come from ``make sweeps`` (model, with the parameters of
+``make model-params``). The code is the one the calibration logic locks on
+the model at each point, and the black squares are transistor points, the
+extracted core at typical at the model's locked code.
+
+.. figure:: pce_pin.png
+
+   PCE against available input power into 250 ohm, model at three corners,
+   with extracted transistor points at typical.
+
+.. figure:: pce_rload.png
+
+   PCE against load at 6 dBm, model at three corners, with extracted
+   transistor points at typical.
+
+.. figure:: pce_pin_held.png
+
+   PCE against input power with the code held from a lock at 6 dBm (solid)
+   and at the best of the eight codes (dashed), model. The held code loses
+   at most 0.21 points, because the bias generator follows power.
+
+@@SWEEP@@
+
+Switching
+---------
+
+.. figure:: rf_cycle_6dbm.png
+
+   One RF cycle at 6 dBm into 250 ohm, code 2, typical, schematic (``make
+   record-rf-cycle``, switching bench): drain and gate voltages of one
+   branch above, the NMOS and PMOS drain currents below.
+
+At 6 dBm the NMOS turns on with 262 and 274 mV across it and the PMOS with
+-147 and -256 mV, read where the drain current crosses 5% of its peak, and
+the two switches of a branch never conduct together (schematic, ``make
+switching``). At 10 dBm into 450 ohm both switches turn on hard (1.1 to
+1.3 V) and the branches overlap for about 20% of the cycle, which the stress
+rows bound.
+
+Calibration record
+------------------
+
+.. figure:: search_6dbm.png
+
+   Code and VOUT against time during the search at 6 dBm into 250 ohm,
+   typical, extracted core, read 5 ns before each rising clock edge from
+   start to done (@@RUNSHORT@@).
+
+Crossings
+---------
+
+Each block's shortest bench was also run once at eight crossings that the
+specification's ranges allow, outside CI (``make crossings``): ss at 85 C, ff
+at -40 C and at 85 C with 1.62 V, sf, fs, ss cold with passives low, and tt
+with passives high and low. Every row holds at every crossing. The thinnest
+margins are the offset sigma at ss, 85 C (2.40 mV against 2.5 mV) and the
+shared offset at fs (-1.93 mV against 2 mV), on the schematic comparator. The
+bias tracking stays within 0.53 points, and the peak device voltage without
+VDDC stays at 1.86 V or below (extracted bridge, biasgen and DAC).
+
+Comparator noise
+----------------
+
+The comparator's input-referred noise is an estimate, because ngspice has no
+periodic noise analysis. ``.noise`` with the integration phase linearised at
+its middle (``make comparator-noise``, schematic) gives 150, 127 and
+169 uV rms at typical, slow_cold and fast_hot, over a noise bandwidth of
+1/(2T) with T the integration time (5.3, 7.4 and 4.2 ns). Flicker noise
+below 1 MHz and the latch's regeneration are left out.
+
+VDDC current
+------------
+
+@@VDDC@@
+
+Layout
+------
+
+The bridge, bias generator and DAC are drawn by one Magic Tcl script each from
+the kit's device generators, pass DRC in Magic and KLayout and LVS, and are
+extracted with capacitance only. The sense block and comparator are not drawn.
+
+.. figure:: bridge.png
+
+   Bridge, mirror-symmetric about the differential axis.
+
+.. figure:: biasgen.png
+
+   Bias generator.
+
+.. figure:: dac.png
+
+   DAC string and switches.
+
+Open items
+----------
+
+@@OPEN@@

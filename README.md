@@ -154,8 +154,8 @@ the typical calibration bench (6 dBm into 250 ohm):
     make cosim layout pex
     make calibrate
 
-Run the tests (the Tcl measurement package, the finger merge and the
-calibration logic):
+Run the tests (the Tcl measurement and report scripts, the finger merge, the
+calibration logic and the strobe gate against the kit cells):
 
     make test
 
@@ -168,8 +168,13 @@ that failed is listed in `signoff/pending`, which CI prints.
 Longer runs outside CI are make targets: `make crossings` (the shortest
 benches at the crossings, results in `doc/crossings.rst`), `make switching`
 (switch turn-on and turn-off by drain current, schematic), `make step-study`
-and `make tolerance-study` (time step and tolerances against PCE), and
-`make pictures` (the layout PNGs in `doc/`).
+and `make tolerance-study` (time step and tolerances against PCE), `make
+comparator-noise`, `make model-params` and `make sweeps` (see Model), and
+`make pictures` (the layout PNGs in `doc/`). The datasheet,
+`doc/datasheet.rst`, is built from recorded results: `make record-rf-cycle`
+(one RF cycle at 6 dBm, schematic), `make record-run SPEC_DIR=... RUN=...`
+(the figures table and the calibration record of a whole signoff run) and
+`make datasheet-plots`, which needs gnuplot.
 
 ## Blocks
 
@@ -179,26 +184,86 @@ and `make tolerance-study` (time step and tolerances against PCE), and
 | biasgen | `circuits/biasgen.spice` | rfp rfn vout vdn vbn vbp vddc vss | 11 |
 | dac | `circuits/dac.spice` | sel0 .. sel7 vdn vref vddc vss | 14 |
 | sense | `circuits/sense.spice` | vout en sample swap vref vdh inp inm vddc vss | 12 |
-| comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 26 |
+| comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 22 |
 | harvest_cal | `rtl/harvest_cal.sv`, `circuits/harvest_cal.spice` | clk rst_n start cmp force code_in[2:0] sel[7:0] en sample swap strobe busy done | 28 (output cells) |
 | harvest_core | `circuits/harvest_core.spice` | rfp rfn lxp lxn vout sel0 .. sel7 en sample swap strobe cmp vddc vss | |
 
-The whole-circuit deck holds 95 MOSFETs. Each of the 14 logic outputs passes
+The whole-circuit deck holds 91 MOSFETs. Each of the 14 logic outputs passes
 through one kit inverter (sky130_fd_sc_hd__inv_1 on VDDC), which stands for
 the synthesised logic's output cells.
 
-The comparator is a double-tail dynamic comparator: a pfet_01v8_lvt input
-pair integrates from a 128 fF reservoir charged to VDDC, and an NMOS latch
-regenerates the result into a NAND latch. A plain StrongARM with the same
-input pair gave 6 to 8 mV of offset sigma and kicked the held nodes by 0.4 V
-(see `doc/failures.rst`). The PMOS-input StrongARM of the specification is
-not built yet and stands in `signoff/pending`.
+The comparator is a PMOS-input StrongARM with a dynamic-bias tail, as in
+Bindra et al. (A 1.2-V Dynamic Bias Latch-Type Comparator in 65-nm CMOS With
+0.4-mV Input Noise). The pfet_01v8_lvt input pair (40/3 um) and the
+cross-coupled latch are stacked on one tail, which runs from a 288 fF MIM
+reservoir charged to VDDC while strobe is low. The tail falls as the pair
+integrates, so the integration stops by itself and the kick on the floating
+held nodes stays common mode. The reservoir leaves the tail at 1.0 V at
+fast_hot, enough for the latch outputs to reach valid levels for the NOR SR
+latch that holds cmp through precharge. A stiff-tail StrongARM gave 6 to 8 mV
+of offset sigma, and the double-tail that stood in for a while missed the
+decision time and the shared offset at two crossings (`doc/failures.rst`).
+
+Its input-referred noise is an estimate, because ngspice has no periodic
+noise analysis: `.noise` with the integration phase linearised at its middle
+(`benches/comparator_noise.sp`, `make comparator-noise`, schematic) gives
+150, 127 and 169 uV rms at typical, slow_cold and fast_hot over a noise
+bandwidth of 1/(2T), with T the integration time (5.3, 7.4 and 4.2 ns).
+Flicker noise below 1 MHz and the latch's regeneration are left out.
+
+## Model
+
+`model/harvest_model.sv` is a real-number model of VOUT and PCE against
+input power, load and code, in Icarus. Each branch follows the class-DE
+relations of Hu et al. (Section II-A, eqs. 1, 3, 6 and 7). The conduction
+angle of eq. 5 comes from the drain capacitance and the load, and the branch
+current against the gates follows from the front end as Appendix B derives
+it. The switches are charge-based channels at the gate drive that the bias
+generator gives at that power, VOUT and code, and the drain node carries the
+junction loss of the extracted bridge. The model steps carrier cycles until
+VOUT settles and stops with an error when it does not.
+
+Its 725 parameters come from short block runs at the same corner, through
+signoff's header and netlists (extracted bridge, biasgen and DAC):
+
+| Deck | Parameters |
+|---|---|
+| `benches/model/switches.sp` | threshold and on-resistance of the four switches |
+| `benches/model/drain.sp` | drain node capacitance and loss, drain-to-gate coupling |
+| `benches/model/bias_dc.sp` | vbn against vdn and VOUT |
+| `benches/model/bias_rf.sp` | vbp, detector power and detector capacitance against RF amplitude and VOUT |
+| `benches/model/dac_taps.sp` | the eight DAC taps |
+| `benches/model/point.sp` | the transistors at the model's best code, 6 dBm into 250 ohm |
+
+The model bench (`benches/model/model.tcl`, a command bench of
+`signoff/harvest.toml`) runs these, writes the parameter file, runs the model
+and the transistor point, and prints model.pce_error_pts (row
+model_agreement) and model.step_min_mv, the smallest vbn step between codes
+(row model_vbn_step). It keeps no cache. `make model-params` writes the
+three corners' files into `tests/cases/model/` for the logic bench, and
+`make sweeps` runs the model from 0 to 10 dBm and from 100 to 450 ohm at
+each corner, with the code that the logic locks and with the code held from
+a lock at 6 dBm, beside five extracted transistor points at typical. The
+tables are in `doc/results/` and the plots in `doc/datasheet.rst`.
+
+## Calibration logic
 
 The logic runs in ngspice through d_cosim around a Verilator model built from
 `rtl/harvest_cal.sv` by `make cosim`. The sequence is the one of the
 architecture plan: start at code 3, settle checks, two strobes a trial with
 the inputs swapped, a retry one code further after any split, and force with
-code_in as an override.
+code_in as an override. The strobe is gated to the low half of the clock by
+`rtl/harvest_strobe_gate.sv`, which the flow maps to the kit's clock-gating
+cell (sky130_fd_sc_hd__dlclkp_1 behind a nor2b for reset). `make
+test-strobe-gate` runs the kit cells' functional models and the behavioural
+gate on the same random enables and resets and compares the traces.
+
+| Check | What it runs | Figure |
+|---|---|---|
+| Quick test (`make test-logic`) | Lock bound over every order of the eight PCE values and every outcome sequence, with offsets | 11 checks |
+| Reset test (`make test-reset`, bench reset) | The logic alone in Icarus: power-up with every input unknown, reset in each of the 10 states in either clock half and released in either half, during a strobe, with force or start held | reset.unknown_outputs, row logic_reset |
+| Logic bench (`make logic-bench`, bench logic) | The logic around the model at each corner's parameters: 11 operating points (every load at 0, 6 and 10 dBm, and 3 and 8 dBm at 250 ohm) with offsets of -3 to +3 sigma, rising starts, force in every state, second starts and restarts, with the sense block's charge sharing | logic.failures, row logic_bench |
+| Flow (`make flow`, bench flow) | `flow/flow.tcl` through OpenROAD-flow-scripts on sky130hd, routed, timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate | flow.slack_slow_ns, flow.slack_fast_ns, flow.violations, flow.power_uw_10mhz |
 
 ## Layout
 
@@ -247,6 +312,9 @@ resistor network in the kit's model; the ngspice time fell from 17.5 to
 | offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh, in both swap states |
 | startup | `benches/startup.sp` | Core from rest with VDDC held at 0 V: the rise of VOUT at 0 dBm into 250 ohm, and the peak VGS, VDS and VGD of every bridge and bias device at 10 dBm into 450 ohm (`meas/startup_report.tcl`) |
 | switching | `benches/switching.sp` | Schematic only, `make switching`: turn-on and turn-off of each switch where its drain current crosses 5% of its peak, and the overlap of both switches of a branch |
+| comparator_noise | `benches/comparator_noise.sp` | `make comparator-noise`: input-referred noise estimate from `.noise` with the integration phase linearised, schematic |
+| model | `benches/model/model.tcl` | Command bench: the model's block runs, the model and the transistors at the model's best code (see Model) |
+| logic, reset, flow | `make logic-bench`, `make test-reset`, `make flow` | Command benches that no corner bears on (see Calibration logic) |
 | bridge, biasgen, dac | `benches/NAME.sp` | One short bench a drawn block, in its own configuration |
 | bridge_bias | `benches/bridge_bias.sp` | Plain ngspice: gate biases from bench sources against PCE |
 | step_study | `benches/step_study.sp` | `make step-study`: PCE against the maximum time step |
@@ -259,5 +327,7 @@ voltage and current at the source port over whole RF cycles.
 ## Tools
 
 ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
-Tcl 8.6 with tcltest, and `signoff`. `.ci/run` installs the Debian packages it
+Yosys and OpenROAD with OpenROAD-flow-scripts (sky130hd), Tcl 8.6 with
+tcltest, and `signoff`. The plots need gnuplot (Debian gnuplot-nox), which
+CI does not call. `.ci/run` installs the Debian packages it
 calls and expects the EDA tools of the machine image.
