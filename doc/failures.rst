@@ -308,7 +308,34 @@ Model
 - At slow_cold and 0 dBm the model flipped between two states (RF amplitude
   0.28 and 0.42 V, vbp -0.30 and +0.05 V). The RF amplitude now moves by 30%
   of its update each cycle, and the point settles in 35 cycles.
-- Open: the model's best code at 6 dBm sits one to two codes above the
-  transistors' (4 against 2 or 3 at typical), because its PCE falls too
-  slowly above code 4. The transistors lose 4.5 points from code 3 to 7, the
-  model about 1. The agreement row is met at the model's best code.
+- The model's PCE against code at 6 dBm was too flat, with its best code at
+  4 where the transistors' is 2 at every corner. From code 3 to 7 the
+  transistors lose about 4.5 points and the model lost about 1. The switch
+  fit read each switch at 50 mV of drain only, so the channel had no
+  drain-induced threshold shift. With the drain near VOUT and the gate near
+  threshold it gave a half to a third of the transistor current (0.26
+  against 0.86 mA at 0.7 V of gate and 0.8 V of drain, typical), and that is
+  where the NMOS turns on at the upper codes. On the transistors' own
+  waveforms the old channel put the NMOS turn-on loss at code 6 at 0.034 mW
+  a branch against 0.079 mW from the transistors' DC curves. The fit also
+  set the threshold 25 mV high, because the conductance at 50 mV is the
+  channel's at its midpoint. The switches bench now sweeps each gate again
+  with 0.8 V across the switch, the shift is read back through the model's
+  channel at the threshold (0.055 V/V for the NMOS and 0.085 V/V for the PMOS
+  at typical), and the threshold is the fitted line's intercept less half the
+  drain voltage. The best code is now 2 at typical and fast_hot and 1 at
+  slow_cold, where the transistors' code 1 is 0.21 points below their best.
+- Open: the model still falls too slowly above code 4 at typical and
+  fast_hot. From code 2 to 7 it loses 2.7 points against 4.6 and 5.1 on the
+  transistors, so code 7 reads 2.8 and 3.6 points high. Against the branch
+  current its drain crosses mid-swing 8 degrees early on the fall and 5
+  degrees early on the rise (typical, code 2). The drain impedance is then
+  less capacitive than the transistors' (-41 against -50 degrees), and the
+  gates, which follow the opposite input, lag the current by 147 degrees
+  against 140. With the gates moved 6 degrees earlier by hand every code of
+  the model lies within 0.75 points of the transistors at typical, so the
+  cause lies in the drain's timing. Three candidates moved every code alike
+  and were left out: the third harmonic that the drain edges drive back
+  through the branch (about 0.7 mA on the transistors), the current that
+  the opposite input drives into the drain through the gate-drain
+  capacitances (about 0.14 pF), and a larger drain capacitance.

@@ -14,6 +14,13 @@ namespace eval harvest_model_bench {
     variable ron_vgs 1.2
     variable fit_low 0.8
     variable fit_high 1.2
+
+    # The model's SLOPE_FACTOR, which the threshold shift is read through,
+    # and the largest shift that a fit may give. The shift comes out
+    # negative where the straight-line threshold lies below the switch's
+    # own, as for the PMOS at slow_cold.
+    variable slope_factor 1.5
+    variable shift_limit 0.3
 }
 
 # SPICE NUMBERS
@@ -93,9 +100,13 @@ proc harvest_model_bench::frontend_params {path} {
 # SWITCHES
 
 # Threshold and on-resistance of one switch from its table of conductance g
-# against gate-source voltage gs: a straight line through the two fit points,
-# and 1/g at ron_vgs.
-proc harvest_model_bench::switch_fit {table} {
+# against gate-source voltage gs, taken with drain_v across the channel: a
+# straight line through the two fit points, and 1/g at ron_vgs. The measured
+# conductance is the channel's at its midpoint, where the overdrive is
+# drain_v/2 lower than at the source, so the threshold is the line's
+# intercept less drain_v/2 and the on-resistance is scaled to a vanishing
+# drain voltage, as the model pins it.
+proc harvest_model_bench::switch_fit {table drain_v} {
     variable ron_vgs
     variable fit_low
     variable fit_high
@@ -112,12 +123,63 @@ proc harvest_model_bench::switch_fit {table} {
     if {$slope <= 0} {
         error "switch conductance does not rise with gate voltage ($low S at $fit_low V, $high S at $fit_high V)"
     }
-    set threshold [expr {$fit_low - $low / $slope}]
+    if {!($drain_v > 0) || $drain_v >= $fit_low} {
+        error "switch drain voltage $drain_v V is not a small positive voltage"
+    }
+    set threshold [expr {$fit_low - $low / $slope - 0.5 * $drain_v}]
     set on [interpolate $gs $g $ron_vgs]
     if {$on <= 0} {
         error "switch conductance at $ron_vgs V is not positive: $on"
     }
+    set knee [expr {$ron_vgs - $threshold}]
+    set on [expr {$on * $knee / ($knee - 0.5 * $drain_v)}]
     return [dict create vth_v $threshold ron_ohm [expr {1.0 / $on}]]
+}
+
+# Drain-induced threshold shift of one switch, in volts of threshold a volt
+# across the channel, from its table of current id against gate-source
+# voltage gs with drain_v across it. The current at a gate-source voltage
+# equal to the threshold is read back through the model's channel in
+# saturation, K softplus(u)^2 / 2, to the overdrive u that it needs, and the
+# shift is u / drain_v.
+proc harvest_model_bench::switch_dibl {table vth ron drain_v temp_c} {
+    variable ron_vgs
+    variable slope_factor
+    variable shift_limit
+
+    if {!($drain_v > 0)} {
+        error "switch drain voltage $drain_v V is not positive"
+    }
+    set gs [column $table gs]
+    set current [column $table id]
+    set order [lsort -real -indices $gs]
+    set gs [lmap i $order {lindex $gs $i}]
+    set current [lmap i $order {lindex $current $i}]
+    if {$vth < [lindex $gs 0] || $vth > [lindex $gs end]} {
+        error "switch current table covers [lindex $gs 0] to [lindex $gs end] V, not the threshold $vth V"
+    }
+    set at [interpolate $gs $current $vth]
+    if {!($at > 0)} {
+        error "switch current at the threshold $vth V is not positive: $at"
+    }
+
+    set width [expr {2.0 * $slope_factor * 8.617333e-5 * ($temp_c + 273.15)}]
+    set knee [expr {$ron_vgs - $vth}]
+    set gain [expr {1.0 / ($ron * [softplus $knee $width] / (1.0 + exp(-$knee / $width)))}]
+    set smooth [expr {sqrt(2.0 * $at / $gain)}]
+    set overdrive [expr {$smooth > 30.0 * $width ? $smooth : $width * log(exp($smooth / $width) - 1.0)}]
+    set shift [expr {$overdrive / $drain_v}]
+    if {abs($shift) > $shift_limit} {
+        error "switch threshold shift [format %.3f $shift] V/V at $drain_v V is beyond $shift_limit V/V"
+    }
+    return $shift
+}
+
+proc harvest_model_bench::softplus {x width} {
+    if {$x > 30.0 * $width} {
+        return $x
+    }
+    return [expr {$width * log(1.0 + exp($x / $width))}]
 }
 
 # DRAIN NODE

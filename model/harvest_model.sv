@@ -13,7 +13,7 @@ module harvest_model (
   localparam int VOUT_POINTS  = 21;   // vbn table, vout from 0 V in vbn_vout_step_v
   localparam int RF_POINTS    = 11;   // vbp and detector tables, rfp amplitude
   localparam int RF_VOUTS     = 8;    // vbp and detector tables, vout
-  localparam int SCALARS      = 35;
+  localparam int SCALARS      = 39;
   localparam int COUNT        = SCALARS + CODES + VDN_POINTS * VOUT_POINTS
                                 + RF_POINTS + RF_VOUTS + 3 * RF_POINTS * RF_VOUTS;
   localparam int TAP_BASE     = SCALARS;
@@ -99,7 +99,8 @@ module harvest_model (
       "mp1_vth_v", "mp1_ron_ohm", "mp2_vth_v", "mp2_ron_ohm", "ron_vgs_v",
       "drain_c_f", "tuning_c_f", "gate_n_re", "gate_n_im", "gate_p_re", "gate_p_im",
       "gate_g_s", "gate_c_f", "vbn_vdn_step_v", "vbn_vout_step_v",
-      "drain_gate_n_re", "drain_gate_n_im", "drain_gate_p_re", "drain_gate_p_im", "drain_g_s"};
+      "drain_gate_n_re", "drain_gate_n_im", "drain_gate_p_re", "drain_gate_p_im", "drain_g_s",
+      "mn1_dibl", "mn2_dibl", "mp1_dibl", "mp2_dibl"};
     for (int i = 0; i < SCALARS; i++) names[i] = scalar[i];
     for (int code = 0; code < CODES; code++) names[TAP_BASE + code] = $sformatf("dac_tap_%0d_v", code);
     for (int i = 0; i < VDN_POINTS; i++)
@@ -198,13 +199,17 @@ module harvest_model (
   // against each end (NMOS polarity 1, PMOS -1). K pins the small-signal conductance to 1/ron at
   // ron_vgs_v. A linear overdrive alone put the turn-on of the switches 10 times too weak near the
   // threshold, which hid the hard switching at the upper codes.
-  function automatic real channel(real d, real s, real g, real vth, real ron, int polarity, real thermal);
-    real width, gain, knee;
-    width = 2.0 * SLOPE_FACTOR * thermal;
-    knee  = value[19] - vth;
-    gain  = 1.0 / (ron * softplus(knee, width) * sigmoid(knee / width));
-    return polarity * gain * (half_square(polarity * (g - s) - vth, width)
-                              - half_square(polarity * (g - d) - vth, width));
+  // The threshold falls by dibl times the voltage across the channel. Without it a switch that turns
+  // on with the drain still near VOUT drew a half to a third of its current, which hid most of the
+  // turn-on loss at the upper codes.
+  function automatic real channel(real d, real s, real g, real vth, real ron, real dibl, int polarity, real thermal);
+    real width, gain, knee, lowered;
+    width   = 2.0 * SLOPE_FACTOR * thermal;
+    knee    = value[19] - vth;
+    gain    = 1.0 / (ron * softplus(knee, width) * sigmoid(knee / width));
+    lowered = vth - dibl * (d > s ? d - s : s - d);
+    return polarity * gain * (half_square(polarity * (g - s) - lowered, width)
+                              - half_square(polarity * (g - d) - lowered, width));
   endfunction
 
   function automatic real half_square(real u, real width);
@@ -237,7 +242,8 @@ module harvest_model (
   task automatic branch_cycle(input real im, input real gate_n_amp, input real gate_n_phase,
                               input real gate_p_amp, input real gate_p_phase,
                               input real vbn, input real vbp, input real vout_level,
-                              input real vth_n, input real ron_n, input real vth_p, input real ron_p,
+                              input real vth_n, input real ron_n, input real dibl_n,
+                              input real vth_p, input real ron_p, input real dibl_p,
                               input real thermal, inout real drain, inout real junction,
                               output real out_current, output real fund_re, output real fund_im);
     real h, theta, source, gn, gp, in_n, in_p, cn, cp, step_angle, series;
@@ -253,8 +259,8 @@ module harvest_model (
       source = im * ($sin(theta) - $sin(theta - step_angle)) / step_angle;   // mean over the step
       gn = vbn + gate_n_amp * $cos(theta + gate_n_phase);
       gp = vbp + gate_p_amp * $cos(theta + gate_p_phase);
-      in_n = channel(drain, 0.0, gn, vth_n, ron_n, 1, thermal);
-      in_p = channel(drain, vout_level, gp, vth_p, ron_p, -1, thermal);
+      in_n = channel(drain, 0.0, gn, vth_n, ron_n, dibl_n, 1, thermal);
+      in_p = channel(drain, vout_level, gp, vth_p, ron_p, dibl_p, -1, thermal);
       cn = (drain != 0.0) ? in_n / drain : 1.0 / ron_n;
       cp = (drain != vout_level) ? in_p / (drain - vout_level) : 1.0 / ron_p;
       if (cn < 0.0) cn = 0.0;
@@ -426,9 +432,11 @@ module harvest_model (
       vbp_level = rf_table(VBP_BASE, rf_amplitude, level);
 
       branch_cycle(im1, amp_n1, ph_n1, amp_p1, ph_p1, vbn_level, vbp_level, level,
-                   value[11], value[12], value[15], value[16], thermal, drain1, junction1, out1, f1_re, f1_im);
+                   value[11], value[12], value[35], value[15], value[16], value[37], thermal,
+                   drain1, junction1, out1, f1_re, f1_im);
       branch_cycle(im2, amp_n2, ph_n2, amp_p2, ph_p2, vbn_level, vbp_level, level,
-                   value[13], value[14], value[17], value[18], thermal, drain2, junction2, out2, f2_re, f2_im);
+                   value[13], value[14], value[36], value[17], value[18], value[38], thermal,
+                   drain2, junction2, out2, f2_re, f2_im);
 
       // load line
       target = load * (out1 + out2);

@@ -25,6 +25,12 @@ namespace eval model {
     variable slow_below 0.4
     variable t_average 30e-9
 
+    # Drain voltages of the switch sweeps: small for the threshold and
+    # on-resistance, near VOUT at 6 dBm for the threshold shift
+    variable vds_low 0.05
+    variable vds_high 0.8
+    variable pmos_source 1.8
+
     # vbn table grid, as in bias_dc.sp
     variable vdn_step 0.1
     variable vdn_points 19
@@ -105,11 +111,20 @@ proc model::parameters {} {
     variable vdn_points
     variable vout_step
     variable vout_points
+    variable vds_low
+    variable vds_high
+    variable pmos_source
     set directory $env(SIGNOFF_DIR)
 
     # BLOCK SIMULATIONS
-    write_deck switches.sp switches.sp {}
-    run_ngspice $directory switches.sp {switches_mn1.dat switches_mn2.dat switches_mp1.dat switches_mp2.dat}
+    write_deck switches.sp switches.sp [list @VDS_LOW@ $vds_low @VDS_HIGH@ $vds_high \
+        @PMOS_SOURCE@ $pmos_source @PMOS_DRAIN_LOW@ [expr {$pmos_source - $vds_low}] \
+        @PMOS_DRAIN_HIGH@ [expr {$pmos_source - $vds_high}]]
+    set tables {}
+    foreach switch {mn1 mn2 mp1 mp2} {
+        lappend tables switches_$switch.dat switches_${switch}_high.dat
+    }
+    run_ngspice $directory switches.sp $tables
     write_deck drain.sp drain.sp {}
     run_ngspice $directory drain.sp {drain_cp.dat drain_ctune.txt drain_gate.txt}
     write_deck bias_dc.sp bias_dc.sp {}
@@ -125,9 +140,11 @@ proc model::parameters {} {
 
     # SWITCHES
     foreach switch {mn1 mn2 mp1 mp2} {
-        set fit [switch_fit [read_table [file join $directory switches_$switch.dat]]]
+        set fit [switch_fit [read_table [file join $directory switches_$switch.dat]] $vds_low]
         dict set params ${switch}_vth_v [dict get $fit vth_v]
         dict set params ${switch}_ron_ohm [dict get $fit ron_ohm]
+        dict set params ${switch}_dibl [switch_dibl [read_table [file join $directory switches_${switch}_high.dat]] \
+            [dict get $fit vth_v] [dict get $fit ron_ohm] $vds_high $env(SIGNOFF_TEMP)]
     }
     dict set params ron_vgs_v $::harvest_model_bench::ron_vgs
 

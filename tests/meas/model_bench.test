@@ -39,7 +39,9 @@ test model-frontend-3 {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {*missing or unreadable}
 
 # SWITCHES
-# g = 0.25 S/V (gs - 0.6) above 0.6 V: threshold 0.6 V, 1/g at 1.2 V is 6.667 ohm.
+# g = 0.25 S/V (gs - 0.6) above 0.6 V, taken with 50 mV across the channel:
+# the line's intercept is 0.6 V and the threshold 25 mV lower. 1/g at 1.2 V
+# is 6.667 ohm, and 6.667 * 0.6 / 0.625 = 6.4 ohm at no drain voltage.
 
 proc switch_table {slope} {
     set lines {"v-sweep gs g"}
@@ -52,18 +54,70 @@ proc switch_table {slope} {
 }
 
 test model-switch-1 {threshold and on-resistance of a known switch} -body {
-    set fit [harvest_model_bench::switch_fit [switch_table 0.25]]
+    set fit [harvest_model_bench::switch_fit [switch_table 0.25] 0.05]
     rounded [list [dict get $fit vth_v] [dict get $fit ron_ohm]]
-} -result {0.6000 6.6667}
+} -result {0.5750 6.4000}
 
 test model-switch-2 {twice the slope halves the on-resistance} -body {
-    set fit [harvest_model_bench::switch_fit [switch_table 0.5]]
+    set fit [harvest_model_bench::switch_fit [switch_table 0.5] 0.05]
     rounded [list [dict get $fit vth_v] [dict get $fit ron_ohm]]
-} -result {0.6000 3.3333}
+} -result {0.5750 3.2000}
 
 test model-switch-3 {a conductance that falls with the gate fails} -body {
-    harvest_model_bench::switch_fit [switch_table -0.25]
+    harvest_model_bench::switch_fit [switch_table -0.25] 0.05
 } -returnCodes error -match glob -result {switch conductance does not rise*}
+
+test model-switch-4 {a drain voltage that is not small fails} -body {
+    harvest_model_bench::switch_fit [switch_table 0.25] 0.9
+} -returnCodes error -match glob -result {switch drain voltage 0.9 V is not a small positive voltage}
+
+# THRESHOLD SHIFT
+# The model's channel in saturation at 27 C, with vth 0.6 V, ron 6 ohm at
+# 1.2 V and the threshold lowered by dibl * 0.8 V, gives the current table
+# that the shift must come back from.
+
+proc channel_current {gs vth ron dibl drain_v} {
+    set width [expr {2.0 * 1.5 * 8.617333e-5 * 300.15}]
+    set knee [expr {1.2 - $vth}]
+    set gain [expr {1.0 / ($ron * [harvest_model_bench::softplus $knee $width] / (1.0 + exp(-$knee / $width)))}]
+    set lowered [expr {$vth - $dibl * $drain_v}]
+    set source [harvest_model_bench::softplus [expr {$gs - $lowered}] $width]
+    set drain [harvest_model_bench::softplus [expr {$gs - $drain_v - $lowered}] $width]
+    return [expr {0.5 * $gain * ($source * $source - $drain * $drain)}]
+}
+
+proc current_table {dibl {first 0.0}} {
+    set lines {"v-sweep gs id"}
+    for {set step 0} {$step <= 72} {incr step} {
+        set gs [expr {$first + $step * 0.025}]
+        lappend lines "$gs $gs [channel_current $gs 0.6 6.0 $dibl 0.8]"
+    }
+    return [harvest_meas::read_table [write_lines switches_high.dat $lines]]
+}
+
+test model-dibl-1 {the shift of a known channel comes back} -body {
+    format %.4f [harvest_model_bench::switch_dibl [current_table 0.08] 0.6 6.0 0.8 27]
+} -result {0.0800}
+
+test model-dibl-2 {twice the shift comes back as twice} -body {
+    format %.4f [harvest_model_bench::switch_dibl [current_table 0.16] 0.6 6.0 0.8 27]
+} -result {0.1600}
+
+test model-dibl-3 {a table that stops short of the threshold fails} -body {
+    harvest_model_bench::switch_dibl [current_table 0.08 0.7] 0.6 6.0 0.8 27
+} -returnCodes error -match glob -result {switch current table covers 0.7 to * V, not the threshold 0.6 V}
+
+test model-dibl-4 {a current below the model's at no drain voltage gives a negative shift} -body {
+    format %.4f [harvest_model_bench::switch_dibl [current_table -0.05] 0.6 6.0 0.8 27]
+} -result {-0.0500}
+
+test model-dibl-6 {a shift beyond the limit fails} -body {
+    harvest_model_bench::switch_dibl [current_table 0.4] 0.6 6.0 0.8 27
+} -returnCodes error -match glob -result {switch threshold shift 0.400 V/V at 0.8 V is beyond 0.3 V/V}
+
+test model-dibl-5 {a table without the current column fails} -body {
+    harvest_model_bench::switch_dibl [switch_table 0.25] 0.6 6.0 0.8 27
+} -returnCodes error -match glob -result {*id*}
 
 # DRAIN NODE
 
