@@ -12,7 +12,10 @@ generator built from diode-connected replicas of the switches and a
 gate-boosted negative peak detector sets both gate biases and follows input
 power. A 3-bit string DAC trims the NMOS bias, and a hill-climb in
 SystemVerilog picks the DAC code at start-up, because process and
-temperature move the thresholds and with them the conduction angle.
+temperature move the thresholds and with them the conduction angle. The
+calibration compares halved VOUT samples on a charge-domain sense block with a
+PMOS-input StrongARM comparator, whose tail runs from a capacitor precharged
+to VDDC.
 
 .. code-block:: text
 
@@ -123,13 +126,60 @@ project's own bounds. Sampled rows give the worst of 30 fixed-seed mismatch
 samples. The logic rows are single runs that no corner bears on, and the
 logic bench covers the model parameters of all three corners in its one run.
 
-@@RUN@@
+The table comes from the clean-clone ``.ci/run`` of commit 11e56c4, which
+took 23.6 minutes on 8 cores and ended in SIGNOFF PASS for every
+configuration.
 
 .. include:: results/figures.rst
 
 The calibration at 6 dBm into 250 ohm, in the same run:
 
-@@CAL@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Locked code
+     - 2
+     - 2
+     - 1
+   * - Best forced code and its PCE
+     - 2, 59.40%
+     - 2, 59.12%
+     - 2, 57.52%
+   * - Cycles from start to done
+     - 39
+     - 39
+     - 45
+   * - Locked code at 0 and 10 dBm
+     - 2, 4
+     - 5, 4
+     - 1, 0
+
+The model bench at the same corners (model against extracted transistors at
+the model's best code, 6 dBm into 250 ohm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Model's best code
+     - 2
+     - 1
+     - 2
+   * - Model PCE
+     - 59.97%
+     - 58.59%
+     - 58.53%
+   * - Transistor PCE at that code
+     - 59.10%
+     - 58.38%
+     - 57.35%
 
 Model
 -----
@@ -160,9 +210,43 @@ extracted core at typical at the model's locked code.
 
    PCE against input power with the code held from a lock at 6 dBm (solid)
    and at the best of the eight codes (dashed), model. The held code loses
-   at most 0.21 points, because the bias generator follows power.
+   at most 0.20 points, because the bias generator follows power.
 
-@@SWEEP@@
+The transistor points (``make sweeps``, extracted bridge, biasgen and DAC at
+typical, with the bench front end and the select lines held at the code the
+model locks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - Model
+     - Extracted transistors
+   * - 0 dBm, 250 ohm
+     - 3
+     - 39.73%
+     - 38.04%
+   * - 6 dBm, 250 ohm
+     - 2
+     - 59.97%
+     - 59.10%
+   * - 10 dBm, 250 ohm
+     - 0
+     - 63.79%
+     - 64.08%
+   * - 6 dBm, 100 ohm
+     - 3
+     - 38.78%
+     - 37.04%
+   * - 6 dBm, 450 ohm
+     - 1
+     - 62.49%
+     - 62.75%
+
+The model reads up to 1.75 points high at 0 dBm and into 100 ohm. At
+slow_cold it gives 25.0% at 0 dBm, where the whole circuit on transistors
+locks at 28.1% (calibrate bench, CI).
 
 Switching
 ---------
@@ -185,9 +269,11 @@ Calibration record
 
 .. figure:: search_6dbm.png
 
-   Code and VOUT against time during the search at 6 dBm into 250 ohm,
-   typical, extracted core, read 5 ns before each rising clock edge from
-   start to done (@@RUNSHORT@@).
+   Code and VOUT against clock cycle during the search at 6 dBm into
+   250 ohm, typical, extracted core, read 5 ns before each rising clock edge
+   from start to done (``.ci/run`` of commit 11e56c4). Three settle checks
+   hold code 3, code 4 is rejected, code 2 is kept, code 1 is rejected, and
+   the search locks code 2 after 39 cycles.
 
 Crossings
 ---------
@@ -214,14 +300,23 @@ below 1 MHz and the latch's regeneration are left out.
 VDDC current
 ------------
 
-@@VDDC@@
+VDDC feeds the DAC, the bias generator's diode references, the sense block,
+the comparator and the logic. The transistors draw 32.6 uA on average during
+calibration at typical, 1.8 V, 27 C (row iddc_cal, extracted core, with the
+logic's 14 output cells as kit inverters). The flow gives the logic
+32.3 uW at 10 MHz (``make flow``, typical library, vectorless, with the clock
+running and every other input toggling once in ten cycles), which is
+17.9 uA at 1.8 V. Together that is about 50.5 uA against the specification's
+100 uA. The current after done was not measured.
 
 Layout
 ------
 
 The bridge, bias generator and DAC are drawn by one Magic Tcl script each from
 the kit's device generators, pass DRC in Magic and KLayout and LVS, and are
-extracted with capacitance only. The sense block and comparator are not drawn.
+extracted with capacitance only. The sense block and comparator are not
+drawn, so their rows are on the schematic with estimated wire loads, and the
+logic is placed and routed by the flow only.
 
 .. figure:: bridge.png
 
@@ -238,4 +333,23 @@ extracted with capacitance only. The sense block and comparator are not drawn.
 Open items
 ----------
 
-@@OPEN@@
+These are the project's open items, each also listed in ``signoff/pending``.
+No row of the specification is missed.
+
+- At 10 dBm into 250 ohm the codes lie within a few tenths of a point, so
+  the locked code wanders (4 at typical and slow_cold, 0 at fast_hot). The
+  floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
+  450 ohm keeps vbn above the 10 dBm optimum at every code. Freeing the codes would
+  take the VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
+- The comparator's offset sigma (2.18, 1.97 and 2.40 mV) meets the
+  specification's 2.5 mV but not the 1.2 mV design target that keeps three
+  sigma near one PCE point. Inside its sense block the StrongARM gains about
+  1.8 mV (rss) over a bench with driven inputs, for a cause not yet found.
+- The held node of the sense block floats while en is low, so the first
+  sample of a search kicks vdh through the hold cap. After a long idle this
+  can bias the first trials toward worse and end the search at code 3, which
+  lies within 0.15 points of the best at 6 dBm at every corner.
+- The model picks the transistors' best code at 6 dBm, but above code 4 its
+  PCE falls too slowly at typical and fast_hot, so code 7 reads 2.8 and
+  3.6 points high. The logic bench's check against the best code is
+  correspondingly mild at the upper codes.

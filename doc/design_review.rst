@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading it against the
-specification and working concrete cases by hand. A second reading of the plan
-added three cases (12 to 14). Each line gives the failing case, how serious it
+specification and working concrete cases. A second reading of the plan
+added three cases (12 to 14), and cases 22 to 24 came from the model and
+logic benches. Each line gives the failing case, how serious it
 is, what was done, and the run or test that now covers it.
 
 .. list-table::
@@ -62,7 +63,10 @@ is, what was done, and the run or test that now covers it.
        two codes away was never reached.
      - serious
      - Offset sigma target 1.2 mV, and a retry two codes away after a split.
-     - logic test with offsets to 3 mV; row cal_vs_best
+       The StrongARM gives 2.0 to 2.4 mV, within the 2.5 mV limit but above
+       the target, which stays open.
+     - logic test with offsets to 3 mV; logic bench with offsets to
+       3 sigma at each corner's model; row cal_vs_best; ``signoff/pending``
    * - 7
      - Equal bias steps per code left about 78 mV of error on the PMOS at
        slow_cold, because its threshold moves 2.7 times the NMOS one.
@@ -178,8 +182,11 @@ keeps the numbering of that reading.
      - The comparator is a double-tail, not the PMOS-input StrongARM of the
        specification.
      - serious
-     - Open. The StrongARM with a precharged tail reservoir is later work.
-     - ``signoff/pending``
+     - PMOS-input StrongARM with its tail on a 288 fF reservoir charged to
+       VDDC. The tail ends at 1.0 V at fast_hot, so the latch outputs reach
+       valid levels for the SR latch.
+     - rows offset_sigma, offset_common and decide_time at every corner and
+       at the crossings
    * - 19
      - The wording "a split on any trial tries the code beyond" allows more
        than 50 cycles.
@@ -204,3 +211,28 @@ keeps the numbering of that reading.
        sets vbp, the code trims the NMOS alone, and the DAC lost its vdp
        output.
      - tracking_pts; pce_0dbm at slow_cold
+   * - 22
+     - The model's PCE against code was nearly flat, so its best code sat
+       two codes above the transistors' and the logic bench's check against
+       the best code had little to find.
+     - serious
+     - The switch fit adds the drain-induced threshold shift from a second
+       sweep at 0.8 V of drain. The best code now follows the transistors',
+       but the model still falls too slowly above code 4.
+     - model bench (row model_agreement); ``signoff/pending``
+   * - 23
+     - The held node floats while en is low, so the first sample of a
+       search is kicked through the hold cap and vdh recovers for 50 ns of
+       the 100 ns sample.
+     - minor
+     - Open. The settle checks repeat the sample when the kick reads as a
+       rise.
+     - logic bench's sense model; ``signoff/pending``
+   * - 24
+     - The comparator's 40/3 um input pair presents about 0.67 pF, a third
+       of the 2 pF hold cap where the budget asks for a tenth, so the swap's
+       charge sharing halves the swapped signal.
+     - minor
+     - Kept, because the pair's area sets the offset. The logic bench
+       models the 0.67 pF.
+     - logic bench

@@ -158,7 +158,7 @@ Sense and comparator
   tail switch gave 2.05 mV at fast_hot but took 34 ns at slow_cold.
 
 Bias generator against power
----------------------------
+----------------------------
 
 - The first cut's bias generator summed the DAC tap with a share of vout
   for vbn and level-shifted the DAC for vbp, so at a fixed code vbn rose by
@@ -332,7 +332,7 @@ Model
   degrees early on the rise (typical, code 2). The drain impedance is then
   less capacitive than the transistors' (-41 against -50 degrees), and the
   gates, which follow the opposite input, lag the current by 147 degrees
-  against 140. With the gates moved 6 degrees earlier by hand every code of
+  against 140. With the gates moved 6 degrees earlier in the model, every code of
   the model lies within 0.75 points of the transistors at typical, so the
   cause lies in the drain's timing. Three candidates moved every code alike
   and were left out: the third harmonic that the drain edges drive back

@@ -37,7 +37,7 @@ run [file join $work flow.log] make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file joi
     WORK_HOME=$work HARVEST_ROOT=$root NUM_CORES=$cores finish
 
 # STA
-# One session a corner. Slow and fast time the design, and typical gives the power. Every corner
+# One STA run a corner. Slow and fast time the design, and typical gives the power. Every corner
 # reads the flow's own extraction, which has nominal RC only.
 set ::env(FLOW_RESULTS) $results
 set ::env(HARVEST_SDC) [file join $here constraint.sdc]

@@ -53,34 +53,52 @@ a single output.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit c95c425 on a clean
-clone, at a 20 ps maximum step, and the run of e8c2613 gave the same figures. The bridge, bias generator and DAC are their
-extracted layouts (capacitance only), and the sense block, comparator and
-logic output cells are schematics, which is why signoff's own table calls
-these runs schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
-85 C, low).
+Every figure below comes from the `.ci/run` of commit 11e56c4 on a clean
+clone, at a 20 ps maximum step, which ended in SIGNOFF PASS for every
+configuration. The bridge, bias generator and DAC are their extracted
+layouts (capacitance only), and the sense block, comparator and logic output
+cells are schematics, which is why signoff's own table calls these runs
+schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
 | Figure | Specification | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 58.8% | 57.5% |
-| Locked code, 6 dBm | | 2 | 4 | 2 |
+| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 59.1% | 57.4% |
+| Locked code, 6 dBm | | 2 | 2 | 1 |
 | Best forced code and its PCE, 6 dBm | | 2, 59.4% | 2, 59.1% | 2, 57.5% |
-| Best forced PCE less calibrated PCE | at most 2 points | 0.0 | 0.36 | 0.0 |
-| Cycles from start to done, 6 dBm | at most 50 | 49 | 34 | 49 |
-| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.8% (code 2) | 28.1% (code 5) | 41.2% (code 2) |
-| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.6% (code 0) | 64.9% (code 4) | 61.7% (code 0) |
+| Best forced PCE less calibrated PCE | at most 2 points | 0.00 | -0.01 | 0.15 |
+| Cycles from start to done, 6 dBm | at most 50 | 39 | 39 | 45 |
+| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.7% (code 2) | 28.1% (code 5) | 40.9% (code 1) |
+| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.3% (code 4) | 64.9% (code 4) | 61.7% (code 0) |
 | Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.73, 1.73 V | 1.73, 1.78 V | 1.71, 1.66 V |
 | Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.71 V | 1.82 V | 1.71 V |
 | Peak VGS, VDS or VGD, 10 dBm, 450 ohm, VDDC off | project row stress_vddc_off: at most 1.95 V | 1.81 V | 1.83 V | 1.76 V |
 | Loss at 0 or 10 dBm of the code best at 6 dBm | project row tracking_pts: at most 3 points | 0.15 | 1.51 | 0.25 |
-| Best code at 0, 6 and 10 dBm (tracking bench) | | 2, 2, 0 | 4, 2, 2 | 2, 2, 0 |
-| S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.1 dB | -17.2 dB |
-| Comparator offset sigma, 30 samples | at most 2.5 mV | 1.39 mV | 1.41 mV | 2.07 mV |
-| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 32.9 uA | | |
-| Offset shared by both swap states, worst of 30 | project row: within 2 mV | -1.37 mV | -0.97 mV | -1.61 mV |
-| Comparator decision at 1 mV, worst of 30 | project row: at most 20 ns | 7.4 ns | 13.9 ns | 6.0 ns |
+| S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.0 dB | -17.3 dB |
+| Comparator offset sigma, 30 samples | at most 2.5 mV | 2.18 mV | 1.97 mV | 2.40 mV |
+| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 32.6 uA | | |
+| Offset shared by both swap states, worst of 30 | project row: within 2 mV | -1.21 mV | -1.01 mV | -1.47 mV |
+| Comparator decision at 1 mV, worst of 30 | project row: at most 20 ns | 9.6 ns | 14.9 ns | 8.1 ns |
 | VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 46 ns | 20 ns |
+| Model PCE less transistor PCE, 6 dBm, model's best code | at most 3 points | 0.87 (code 2) | 0.21 (code 1) | 1.18 (code 2) |
+| Smallest vbn step a code, model bench | project row model_vbn_step: at least 24 mV | 30.1 mV | 25.1 mV | 32.9 mV |
+
+The rows that no corner bears on, in the same run:
+
+| Figure | Specification | Value |
+|---|---|---|
+| Failed checks of the logic bench (75 cases and 477 checks at each corner's model) | none | 0 |
+| Outputs unknown after reset (59 cases) | none | 0 |
+| Worst slack of the routed logic, slow corner, 5% derate | at least 0 | 0.82 ns (hold; setup 9.30 ns) |
+| Worst slack, fast corner, 5% derate | at least 0 | 0.203 ns (hold; setup 9.81 ns) |
+| Routing, DRC and antenna violations | none | 0 |
+| Logic power at 10 MHz, typical (vectorless) | | 32.3 uW, 232 cells, 2,271 um2 |
+
+The flow times the slow corner with the ss_n40C_1v60 library and the fast
+corner with ff_n40C_1v95, because the kit's sky130hd platform has no 1.62 V
+or 1.98 V views, and both read the flow's own extraction at nominal RC.
+The logic's 17.9 uA at 1.8 V and the transistors' 32.6 uA give about
+50.5 uA of VDDC current during calibration.
 
 The drawn blocks' own configurations, in the same CI run:
 
@@ -90,10 +108,15 @@ The drawn blocks' own configurations, in the same CI run:
 | `signoff/biasgen.toml` | vbn step a code, at least 24 mV | 32.0 mV | 29.4 mV | 34.6 mV |
 | `signoff/dac.toml` | DAC step a code, at least 100 mV | 139 mV | 114 mV | 154 mV |
 
-Each passes DRC in KLayout and Magic and LVS, and each catches its planted
-fault (`tests/faults/`): a DAC tap wired to its neighbour's string joint
-fails LVS, and a summing resistor drawn at 12 kOhm instead of 50 kOhm in the
-schematic and layout alike fails the vbn step (11.8 mV).
+Each passes DRC in KLayout and Magic and LVS. The four planted faults
+(`tests/faults/`) are caught in the same run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dac_tap_to_neighbour | a DAC tap wired to its neighbour's string joint in the layout | LVS |
+| biasgen_summing_resistor | a summing resistor drawn at 12 kOhm instead of 50 kOhm in schematic and layout alike | vbn step (11.8 to 12.9 mV) |
+| dac_code_on_wrong_tap | code 3's switch on tap 5 in schematic and layout alike, so LVS matches | model_vbn_step (0.02 to 0.07 mV over the three corners) |
+| logic_outputs_not_reset | the logic's output registers taken out of reset | reset test (5 unknown outputs) |
 
 Extraction costs 3 to 5 points of PCE at 6 dBm against the schematic. The
 tracking bench gives 63.2, 63.9 and 60.3% at the best code on the schematic
@@ -116,35 +139,30 @@ code 2, typical, schematic):
 With the first cut's bias the NMOS turned on at 0.76 to 0.83 V at 6 dBm and
 the branches overlapped for 43% at 10 dBm into 450 ohm.
 
-`.ci/run` took about 25 minutes on 8 cores, of which `signoff run
-signoff/harvest.toml` took 1,405 s and the three block configurations 30 s.
-The longest runs are calibrate at 6 dBm into 250 ohm with the staircase
-(19.3 minutes of wall time in that loaded run; 17.3 CPU minutes alone at
-typical) and at 10 dBm into 250 ohm (16.3 minutes wall). The stress run at
-10 dBm into 450 ohm forces the codes without a search and took 7 to 8
-minutes (about 25 CPU minutes in the first cut). In the tolerance study (`make
-tolerance-study`, code 3, typical) reltol 5e-3 moved PCE by 0.07 points at
-50 s of CPU against 121 s, but trtol 3 moved it by 0.35 points and the trtol
-results did not move steadily, so the decks keep ngspice's defaults.
+`.ci/run` took 23.6 minutes on 8 cores, of which `signoff run
+signoff/harvest.toml` took 1,329 s and the three block configurations 26 s.
+The longest runs are still the calibrate runs with the staircase. In the
+tolerance study (`make tolerance-study`, code 3, typical) reltol 5e-3 moved
+PCE by 0.07 points at 50 s of CPU against 121 s, but trtol 3 moved it by
+0.35 points and the trtol results did not move steadily, so the decks keep
+ngspice's defaults.
 
-Known shortfalls, all listed in `signoff/pending` or below:
+Known shortfalls, all listed in `signoff/pending`:
 
-- At 10 dBm into 250 ohm the search locks code 0 at typical and fast_hot.
-  The floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
-  450 ohm keeps vbn above the 10 dBm optimum at every code, so codes 0 to 3
-  lie within 0.3 points and the lowest wins. Freeing the codes would take the
-  VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
-- The lock at 6 dBm takes 49 cycles at typical and fast_hot, against 50 for
-  the logic's worst outcome sequence, because the settle checks run while the
-  negative supply and vbn still settle after power-up.
-- The comparator is still the double-tail, not the specified PMOS-input
-  StrongARM. At the crossings it decides in 30.6 ns at ss, -40 C, 1.62 V
-  with capacitors low, and its shared offset reaches -2.27 mV at fs
-  (`doc/crossings.rst`).
+- At 10 dBm into 250 ohm the codes lie within a few tenths of a point,
+  because the floor from VOUT that holds the NMOS gate-drain stress at
+  10 dBm into 450 ohm keeps vbn above the 10 dBm optimum at every code. The
+  search locks code 4 at typical and slow_cold and code 0 at fast_hot.
+  Freeing the codes would take the VDDC-off gate-drain peak at slow_cold
+  from 1.83 to about 1.93 V.
+- The StrongARM's offset sigma meets the 2.5 mV limit, but with 0.1 mV to
+  spare at fast_hot, and it is above the 1.2 mV design target.
+- The held node of the sense block floats while en is low, so the first
+  sample of a search is kicked.
+- The model falls too slowly above code 4 at typical and fast_hot (code 7
+  reads 2.8 and 3.6 points high).
 - At 6 dBm the NMOS still turns on with about 0.27 V across it, and at
   10 dBm into 450 ohm both switches turn on hard.
-- The model, the logic bench around it, the reset test, the flow and two
-  planted faults are not built.
 
 ## Use
 
