@@ -50,7 +50,7 @@ foreach {corner library} {
     set ::env(FLOW_LIBERTY) [file join $liberty $library]
     set log [file join $work sta_$corner.log]
     run $log openroad -no_init -exit [file join $here sta.tcl]
-    if {[catch {harvest_flow::sta_figures [harvest_flow::read_text $log] $corner} figures]} {
+    if {[catch {harvest_flow::sta_figures [harvest_meas::read_file $log report] $corner} figures]} {
         fail $figures
     }
     set sta($corner) $figures
@@ -58,8 +58,8 @@ foreach {corner library} {
 
 # FIGURES
 if {[catch {
-    set drc [harvest_flow::drc_count [harvest_flow::read_text [file join $logs 5_2_route.log]] \
-        [harvest_flow::read_text [file join $reports 5_route_drc.rpt]]]
+    set drc [harvest_flow::drc_count [harvest_meas::read_file [file join $logs 5_2_route.log] report] \
+        [harvest_meas::read_file [file join $reports 5_route_drc.rpt] report]]
     set figures [harvest_flow::figures $sta(slow) $sta(fast) $sta(typical) $drc]
 } message]} {
     fail $message

@@ -1,16 +1,8 @@
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. meas]
+package require harvest_meas
 
 namespace eval harvest_flow {}
-
-proc harvest_flow::read_text {path} {
-    if {![file readable $path]} {
-        error "report $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc harvest_flow::number {value what} {
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {

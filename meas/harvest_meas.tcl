@@ -8,6 +8,18 @@ namespace eval harvest_meas {
 
 # TABLES
 
+# The whole text of a file that a measurement reads, where WHAT names the
+# file in the error.
+proc harvest_meas::read_file {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # A finite number: Tcl also takes nan and inf as doubles.
 proc harvest_meas::is_number {value} {
     return [expr {[string is double -strict $value]
@@ -17,14 +29,7 @@ proc harvest_meas::is_number {value} {
 # Reads a whitespace table as written by ngspice wrdata with wr_vecnames and
 # wr_singlescale: one header line of names, then rows of numbers.
 proc harvest_meas::read_table {path} {
-    if {![file readable $path]} {
-        error "waveform file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set lines [lmap line [split $text \n] {
+    set lines [lmap line [split [read_file $path "waveform file"] \n] {
         if {[string trim $line] eq ""} continue
         set line
     }]
@@ -66,21 +71,15 @@ proc harvest_meas::column {table name} {
 
 # Reads lines of the form "name = number" into a dict; other lines are skipped.
 proc harvest_meas::read_scalars {path} {
-    if {![file readable $path]} {
-        error "scalar file $path is missing or unreadable"
-    }
-    set channel [open $path r]
     set values {}
-    while {[gets $channel line] >= 0} {
+    foreach line [split [read_file $path "scalar file"] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![is_number $value]} {
-                close $channel
                 error "scalar $name in $path is not a number: $value"
             }
             dict set values $name $value
         }
     }
-    close $channel
     return $values
 }
 

@@ -49,15 +49,8 @@ proc harvest_model_bench::spice_number {text} {
 # arm of the balun and both halves of the coupled pair must agree, because
 # the model takes them as one value each.
 proc harvest_model_bench::frontend_params {path} {
-    if {![file readable $path]} {
-        error "front end netlist $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set elements {}
-    foreach line [split $text \n] {
+    foreach line [split [harvest_meas::read_file $path "front end netlist"] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] in {* .}} continue
         set fields [regexp -all -inline {\S+} $line]
@@ -189,21 +182,15 @@ proc harvest_model_bench::softplus {x width} {
 # top (Simpson's rule). The conductance is the loss of the junctions and
 # their body networks, which the extracted bridge carries.
 proc harvest_model_bench::drain_node {path} {
-    if {![file readable $path]} {
-        error "drain node file $path is missing or unreadable"
-    }
-    set channel [open $path r]
     set points {}
-    while {[gets $channel line] >= 0} {
+    foreach line [split [harvest_meas::read_file $path "drain node file"] \n] {
         if {[string trim $line] eq ""} continue
         if {[catch {llength $line} count] || $count != 3
                 || ![is_number [lindex $line 0]] || ![is_number [lindex $line 1]] || ![is_number [lindex $line 2]]} {
-            close $channel
             error "drain node file $path has a line that is not a bias, a capacitance and a conductance: $line"
         }
         lappend points $line
     }
-    close $channel
     if {[llength $points] != 3} {
         error "drain node file $path holds [llength $points] points, not 3"
     }
@@ -405,10 +392,7 @@ proc harvest_model_bench::run_ngspice {directory deck outputs} {
 # An error line in an ngspice log, which batch mode does not always turn into
 # an exit status.
 proc harvest_model_bench::log_errors {log} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [harvest_meas::read_file $log "ngspice log"] \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {measure .* failed|no such vector} $line]} {
             error "ngspice log $log: [string trim $line]"
         }

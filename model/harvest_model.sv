@@ -382,6 +382,21 @@ module harvest_model (
     p_im = a_im + b_im;
   endtask
 
+  // Gate amplitudes and phases of one branch, from its gate input and branch current phasors.
+  task automatic branch_gates(input real input_re, input real input_im, input real current_re,
+                              input real current_im, input real drain_re, input real drain_im,
+                              output real current, output real amp_n, output real ph_n,
+                              output real amp_p, output real ph_p);
+    real ratio_re, ratio_im, n_re, n_im, p_re, p_im;
+    cdiv(input_re, input_im, current_re, current_im, ratio_re, ratio_im);
+    gate_phasor(ratio_re, ratio_im, drain_re, drain_im, n_re, n_im, p_re, p_im);
+    current = $sqrt(current_re * current_re + current_im * current_im);
+    amp_n   = current * $sqrt(n_re * n_re + n_im * n_im);
+    ph_n    = $atan2(n_im, n_re);
+    amp_p   = current * $sqrt(p_re * p_re + p_im * p_im);
+    ph_p    = $atan2(p_im, p_re);
+  endtask
+
   // STEADY STATE
   // Observed internals of the last solution.
   real alpha_ideal;     // conduction angle of eq. 5 with the branch load 2 RL
@@ -395,8 +410,8 @@ module harvest_model (
   task automatic steady_state(input real dbm, input real load, input int dac_code, output real level);
     real available, emf, w, thermal, im1, im2, drain1, drain2, out1, out2, f1_re, f1_im, f2_re, f2_im;
     real zd1_re, zd1_im, zd2_re, zd2_im, vp_re, vp_im, vn_re, vn_im, i1_re, i1_im, i2_re, i2_im;
-    real gn_re, gn_im, gp_re, gp_im, amp_n1, ph_n1, amp_p1, ph_p1, amp_n2, ph_n2, amp_p2, ph_p2;
-    real ratio_re, ratio_im, target, previous, detector_g, detector_c, power, new1, new2, junction1, junction2;
+    real amp_n1, ph_n1, amp_p1, ph_p1, amp_n2, ph_n2, amp_p2, ph_p2;
+    real target, previous, detector_g, detector_c, power, new1, new2, junction1, junction2;
     int  settled;
 
     available = 1e-3 * 10.0 ** (dbm / 10.0);
@@ -458,20 +473,8 @@ module harvest_model (
 
       // Gates of branch 1 follow rfn and those of branch 2 follow rfp, each phased against its
       // own branch current.
-      cdiv(vn_re, vn_im, i1_re, i1_im, ratio_re, ratio_im);
-      gate_phasor(ratio_re, ratio_im, zd1_re, zd1_im, gn_re, gn_im, gp_re, gp_im);
-      new1 = $sqrt(i1_re * i1_re + i1_im * i1_im);
-      amp_n1 = new1 * $sqrt(gn_re * gn_re + gn_im * gn_im);
-      ph_n1  = $atan2(gn_im, gn_re);
-      amp_p1 = new1 * $sqrt(gp_re * gp_re + gp_im * gp_im);
-      ph_p1  = $atan2(gp_im, gp_re);
-      cdiv(vp_re, vp_im, i2_re, i2_im, ratio_re, ratio_im);
-      gate_phasor(ratio_re, ratio_im, zd2_re, zd2_im, gn_re, gn_im, gp_re, gp_im);
-      new2 = $sqrt(i2_re * i2_re + i2_im * i2_im);
-      amp_n2 = new2 * $sqrt(gn_re * gn_re + gn_im * gn_im);
-      ph_n2  = $atan2(gn_im, gn_re);
-      amp_p2 = new2 * $sqrt(gp_re * gp_re + gp_im * gp_im);
-      ph_p2  = $atan2(gp_im, gp_re);
+      branch_gates(vn_re, vn_im, i1_re, i1_im, zd1_re, zd1_im, new1, amp_n1, ph_n1, amp_p1, ph_p1);
+      branch_gates(vp_re, vp_im, i2_re, i2_im, zd2_re, zd2_im, new2, amp_n2, ph_n2, amp_p2, ph_p2);
 
       im1 = im1 + CURRENT_GAIN * (new1 - im1);
       im2 = im2 + CURRENT_GAIN * (new2 - im2);

@@ -1,4 +1,6 @@
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. meas]
+package require harvest_meas
 
 namespace eval harvest_datasheet {
     variable corners {typical slow_cold fast_hot}
@@ -35,12 +37,7 @@ namespace eval harvest_datasheet {
 proc harvest_datasheet::read_values {path} {
     variable corners
 
-    if {![file readable $path]} {
-        error "values file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [harvest_meas::read_file $path "values file"]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "values file $path has no header line"
     }
