@@ -96,14 +96,16 @@ echo "vos_common_mv = $&vos_common_mv"
 
 * DECISION TIME
 * One more run with 1 mV on vdh beyond each trip point, cmp starting low. It
-* also gives the comparator's mean current over the two strobe cycles and the
-* range of both held nodes.
+* also gives the comparator's mean current over the two strobe cycles, the
+* range of both held nodes and the largest forward bias of any junction.
 let overdrive1 = (low1 + high1)/2 + 1m/ratio
 let overdrive2 = (low2 + high2)/2 + 1m/ratio
 alterparam dvo1 = $&overdrive1
 alterparam dvo2 = $&overdrive2
 reset
 save vdh vout cmp strobe vddc_comp inp inm i(vcomp)
+save vddc_sense vref xsense.bottom xsense.held xsense.matched xsense.enb xsense.swapb
+save xcomp.strobeb xcomp.resetb xcomp.charge xcomp.tail xcomp.x1 xcomp.x2 xcomp.o1 xcomp.o2 xcomp.s1 xcomp.s2 xcomp.cmpb
 tran 0.1n 400n
 meas tran supply find v(vddc_comp) at=1n
 let half = supply/2
@@ -122,6 +124,25 @@ let held_low_v = min(inp_low, inm_low)
 let held_high_v = max(inp_high, inm_high)
 echo "held_low_v = $&held_low_v"
 echo "held_high_v = $&held_high_v"
+
+* JUNCTIONS
+* NMOS diffusions sit in the substrate at vss, PMOS diffusions in the n-well
+* at their block's vddc. Gates, poly resistors and MIM plates are left out.
+meas tran sense_supply find v(vddc_sense) at=1n
+let junction_fwd_v = -supply
+foreach net inp inm vref cmp xsense.bottom xsense.held xsense.matched xsense.enb xsense.swapb xcomp.strobeb xcomp.resetb xcomp.o1 xcomp.o2 xcomp.x1 xcomp.x2 xcomp.cmpb
+  meas tran depth min v($net)
+  let junction_fwd_v = max(junction_fwd_v, -depth)
+end
+foreach net xsense.enb xsense.swapb
+  meas tran height max v($net)
+  let junction_fwd_v = max(junction_fwd_v, height - sense_supply)
+end
+foreach net cmp xcomp.strobeb xcomp.resetb xcomp.charge xcomp.tail xcomp.x1 xcomp.x2 xcomp.o1 xcomp.o2 xcomp.s1 xcomp.s2 xcomp.cmpb
+  meas tran height max v($net)
+  let junction_fwd_v = max(junction_fwd_v, height - supply)
+end
+echo "junction_fwd_v = $&junction_fwd_v"
 .endc
 
 .end

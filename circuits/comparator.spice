@@ -3,35 +3,39 @@
 .subckt comparator inp inm strobe vddc vss cmp
 
 * STROBE INVERSION
-XIP strobeb strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives five gates
+XIP strobeb strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the tail switch
 XIN strobeb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matches the pull-up
+
+* RESET RELEASE
+* The resets let go over about 2 ns while the tail rises, so the pair's
+* channel charge is drawn through them and not through drain junctions
+* forward-biased below vss. Released with strobeb, x1 and x2 fell to -0.6 V.
+XRP resetb strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets come back at once
+XRN resetb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow pull-down, 0.4 V of dip with l=1
 
 * TAIL RESERVOIR
 * The stack draws only the charge stored while strobe is low, so the tail
 * falls as the pair integrates and the integration stops by itself. The
 * floating held nodes move by about 0.1 V at typical, both together.
-XCT charge vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 288 fF, leaves the tail at 1.0 V at fast_hot and 1.17 V at slow_cold, and 128 fF took 29.5 ns at slow_cold
-XPC charge strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills 288 fF in a few ns
-XPT tail strobeb charge vddc sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slows the tail edge and so the kick, 3.0 mV sigma at fast_hot with 4/0.15 and 128 fF
+XCT charge vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 392 fF, so the drawn latch still decides within 20 ns at slow_cold
+XPC charge strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the reservoir in a few ns
+XPT tail strobeb charge vddc sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the rise of the tail, drawn 1/0.5 took 21 ns at slow_cold and 1/0.25 gave over 2.5 mV of sigma at fast_hot
 
 * INPUT PAIR
 XM1 x1 inp tail vddc sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 120 um2, about 1.2 mV of the sigma at fast_hot
 XM2 x2 inm tail vddc sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XM1
 
 * LATCH
-XP3 o1 o2 x1 vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt length, 2 ns faster at slow_cold than 0.5 at the same sigma
-XP4 o2 o1 x2 vddc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP3
-XN3 o1 o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as XP3
+XP3 o1 o2 x1 vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ largest share of the sigma in the sense block at 4 um, shortest lvt length
+XP4 o2 o1 x2 vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XP3
+XN3 o1 o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the mismatch coefficient of XP3
 XN4 o2 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XN3
 
 * RESET
-* The pair's channel charge pulls x1 and x2 0.25 to 0.6 V below vss at the
-* strobe edge, so their resets conduct early in the integration. They are
-* sized for matching rather than speed.
-XR1 o1 strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, like XR3
-XR2 o2 strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XR1
-XR3 x1 strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, 3.3 mV sigma with minimum devices
-XR4 x2 strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XR3
+XR1 o1 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, like XR3
+XR2 o2 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XR1
+XR3 x1 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, 3.3 mV sigma with minimum devices
+XR4 x2 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XR3
 
 * SR LATCH
 * NOR pair. o2 rises when inp is above inm and sets cmp, o1 clears it, and

@@ -188,7 +188,8 @@ module harvest_cal (
       better_direct <= better_direct_next;
       en            <= state_next != IDLE && state_next != LOCKED;
       busy          <= state_next != IDLE && state_next != LOCKED;
-      sample        <= state_next == SAMPLE;
+      // The first sample spans the two-cycle wait, so the hold caps settle from idle within it.
+      sample        <= state_next == PREPARE_1 || state_next == PREPARE_2 || state_next == SAMPLE;
       swap          <= state_next == STROBE_SWAPPED;
       strobe_cycle  <= state_next == STROBE_DIRECT || state_next == STROBE_SWAPPED;
       done          <= state_next == LOCKED;

@@ -8,15 +8,15 @@ module harvest_cal_bench;
   localparam real PCE_MARGIN = 0.02;   // locked code against the best forced code
 
   // COMPARATOR
-  // Offset sigma from the offset bench of the signoff run, 30 samples at each corner. The input
-  // capacitance is two thirds of the oxide capacitance of the 40 by 3 um pfet_01v8_lvt input pair,
-  // at 8.3 fF/um2. Both values must follow the comparator netlist.
+  // Offset sigma from the offset bench on the extracted sense block and comparator, 30 samples at
+  // each corner. The input capacitance is two thirds of the oxide capacitance of the 40 by 3 um
+  // pfet_01v8_lvt input pair, at 8.3 fF/um2. Both values must follow the comparator netlist.
   localparam real C_GATE = 0.67e-12;
 
   function automatic real offset_sigma(input string corner);
-    if (corner == "typical")   return 2.18e-3;
-    if (corner == "slow_cold") return 1.97e-3;
-    if (corner == "fast_hot")  return 2.40e-3;
+    if (corner == "typical")   return 1.69e-3;
+    if (corner == "slow_cold") return 1.47e-3;
+    if (corner == "fast_hot")  return 1.90e-3;
     return -1.0;
   endfunction
 
@@ -35,12 +35,12 @@ module harvest_cal_bench;
   localparam int HIGH_450 = 10;
 
   // SENSE BLOCK
-  // Values of the sense block's netlist, with estimated strays.
-  localparam real R_TOP = 50e3;
-  localparam real R_BOTTOM = 51e3;          // 50 kOhm and the en switch
-  localparam real C_HOLD = 2.05e-12;        // XCH and XCM
-  localparam real C_HELD_STRAY = 20e-15;    // switch junctions and bottom plate
-  localparam real C_VDH_STRAY = 30e-15;     // divider poly
+  // Values of the sense block's netlist, with the strays of its extraction.
+  localparam real R_TOP = 20e3;
+  localparam real R_BOTTOM = 20.5e3;        // 20 kOhm and the en switch
+  localparam real C_HOLD = 2.19e-12;        // four units of XCH and the wiring across them
+  localparam real C_HELD_STRAY = 45e-15;    // switch junctions and bottom plate
+  localparam real C_VDH_STRAY = 50e-15;     // divider poly and top-plate wiring
   localparam real VREF = 0.3;
   localparam real BIAS_TAU = 60.0;          // ns, gate bias after a code step (budget)
   localparam real DECIDE_NS = 10.0;
@@ -156,7 +156,10 @@ module harvest_cal_bench;
       v_matched = VREF;
     end else begin
       v_held = v_held + (next_vdh - vdh) * C_HOLD / (C_HOLD + C_GROUP);
-      if (!en) v_matched = VREF;
+      if (!en) begin
+        v_held = VREF;
+        v_matched = VREF;
+      end
     end
     vdh = next_vdh;
   endtask

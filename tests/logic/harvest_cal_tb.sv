@@ -100,7 +100,12 @@ module harvest_cal_tb;
   always @(sel) #0.001 if (rst_n !== 1'b0 && !$onehot(sel)) errors_onehot++;
   always @(posedge strobe) if (sample) errors_sequence++;
   always @(swap) if ($realtime > 0 && clk !== 1'b1) errors_sequence++;
-  always @(posedge clk) if (sample && dut.checking) settle_samples++;
+  // The first sample spans the two-cycle wait, so samples are counted by their rising edges.
+  logic sample_before = 1'b0;
+  always @(posedge clk) begin
+    if (sample && !sample_before && dut.checking) settle_samples++;
+    sample_before <= sample;
+  end
 
   // CHECK BOOKKEEPING
   int passed = 0;
