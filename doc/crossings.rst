@@ -7,8 +7,9 @@ ranges allow other pairings, so we ran each block's shortest bench once at
 eight crossings, outside CI, with ``make crossings``. The configuration
 ``crossings/crossings.toml`` adds the crossings to the corners of
 ``signoff/harvest.toml`` and holds them to the same rows. The bridge, bias
-generator and DAC are the extracted layouts, and the sense block, comparator
-and output cells are schematics.
+generator and DAC are the extracted layouts. The comparator rows below were
+run again on the drawn and extracted sense block and comparator, and the
+other tables are from the earlier run with those blocks as schematics.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -102,53 +103,80 @@ At 10 dBm the best code is 0 at six crossings, but codes 0 to 3 lie within
 Comparator
 ----------
 
-The offset bench (StrongARM comparator in its sense block, 30 fixed-seed
-samples) was run at every crossing with ``signoff sim crossings/crossings.toml
-offset``, the same bench that ``make crossings`` runs. Every row holds. The
-thinnest margins are the offset sigma at ss_hot (2.40 mV against 2.5 mV) and
-the shared offset at fs (-1.93 mV against 2 mV). The double-tail comparator
-that the StrongARM replaced missed decide_time at ss_cold_low (29.5 to
-30.6 ns) and offset_common at fs (down to -2.27 mV).
+The offset, kick and first-sample benches (comparator in its sense block,
+both extracted, 30 fixed-seed samples for the offset bench) were run at every
+crossing with ``signoff sim crossings/crossings.toml offset kick first_sample
+--corner ...`` after the blocks were drawn. Every row holds except
+decide_time at ss_cold_low, where the slowest of 30 decisions takes 22.8 ns
+against 20 ns. ss_cold_low differs from slow_cold in its low passives, so
+the tail reservoir holds less charge. It is listed in ``signoff/pending``. The shared offset
+comes closest to its bound at ss_hot (-1.92 mV). The first sample after idle
+stays within 0.06 mV and the step one decision leaves within 0.09 mV at
+every crossing.
 
-.. list-table:: Offset bench at the crossings (schematic)
+.. list-table:: Calibration path at the crossings (extracted sense block and comparator)
    :header-rows: 1
 
    * - Crossing
      - Offset sigma
      - Shared offset, range of 30
      - Slowest decision
+     - Largest junction forward bias
+     - Carry of a kept 7 mV step
    * - ss_cold_low
-     - 1.96 mV
-     - -1.14 to 0.70 mV
-     - 18.8 ns
+     - 1.49 mV
+     - -0.61 to 0.41 mV
+     - 22.8 ns
+     - 0.19 V
+     - 0.03 mV
    * - ss_hot
-     - 2.40 mV
-     - -1.73 to 0.72 mV
-     - 8.9 ns
+     - 1.89 mV
+     - -1.92 to 0.38 mV
+     - 9.3 ns
+     - 0.15 V
+     - 0.12 mV
    * - ff_cold
-     - 1.99 mV
-     - -0.91 to 0.56 mV
-     - 11.5 ns
+     - 1.50 mV
+     - -0.80 to 0.41 mV
+     - 13.5 ns
+     - 0.16 V
+     - 0.11 mV
    * - ff_hot_low
-     - 2.26 mV
-     - -1.73 to 0.90 mV
-     - 13.9 ns
+     - 1.77 mV
+     - -1.45 to 0.37 mV
+     - 14.4 ns
+     - 0.17 V
+     - 0.15 mV
    * - sf
-     - 2.16 mV
-     - -0.86 to 0.51 mV
-     - 10.2 ns
+     - 1.62 mV
+     - -0.86 to 0.33 mV
+     - 10.8 ns
+     - 0.14 V
+     - 0.11 mV
    * - fs
-     - 2.30 mV
-     - -1.93 to 0.87 mV
-     - 10.5 ns
+     - 1.82 mV
+     - -1.76 to 0.45 mV
+     - 11.5 ns
+     - 0.14 V
+     - 0.12 mV
    * - tt_high
-     - 2.17 mV
-     - -1.04 to 0.56 mV
-     - 9.1 ns
+     - 1.68 mV
+     - -1.30 to 0.43 mV
+     - 9.9 ns
+     - 0.15 V
+     - 0.25 mV
    * - tt_low
-     - 2.18 mV
-     - -1.42 to 0.67 mV
-     - 10.3 ns
+     - 1.70 mV
+     - -1.25 to 0.39 mV
+     - 10.9 ns
+     - 0.15 V
+     - 0.04 mV
+
+The schematic StrongARM before the blocks were drawn held every row at every
+crossing, with offset sigma up to 2.40 mV at ss_hot and decisions up to
+18.8 ns at ss_cold_low. The double-tail comparator before it missed
+decide_time at ss_cold_low (29.5 to 30.6 ns) and offset_common at fs (down
+to -2.27 mV).
 
 Start-up and stress without VDDC
 --------------------------------

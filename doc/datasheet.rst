@@ -119,9 +119,9 @@ Figures
 Every row below is held by ``signoff run signoff/harvest.toml`` at each
 corner. typical is tt, 1.80 V, 27 C. slow_cold is ss, 1.62 V, -40 C with
 resistors and capacitors high, and fast_hot is ff, 1.98 V, 85 C with them
-low. "Extracted core" means the bridge, bias generator and DAC as extracted
-layouts (capacitance only), with the sense block, comparator and logic output
-cells as schematics and the logic in d_cosim. Rows marked project are the
+low. "Extracted core" means the bridge, bias generator, DAC, sense block and
+comparator as extracted layouts (capacitance only), with the logic output
+cells as kit inverters and the logic in d_cosim. Rows marked project are the
 project's own bounds. Sampled rows give the worst of 30 fixed-seed mismatch
 samples. The logic rows are single runs that no corner bears on, and the
 logic bench covers the model parameters of all three corners in its one run.
@@ -281,11 +281,14 @@ Crossings
 Each block's shortest bench was also run once at eight crossings that the
 specification's ranges allow, outside CI (``make crossings``): ss at 85 C, ff
 at -40 C and at 85 C with 1.62 V, sf, fs, ss cold with passives low, and tt
-with passives high and low. Every row holds at every crossing. The thinnest
-margins are the offset sigma at ss, 85 C (2.40 mV against 2.5 mV) and the
-shared offset at fs (-1.93 mV against 2 mV), on the schematic comparator. The
-bias tracking stays within 0.53 points, and the peak device voltage without
-VDDC stays at 1.86 V or below (extracted bridge, biasgen and DAC).
+with passives high and low. Every row holds at every crossing except the
+comparator's decision time at ss_cold_low, 22.8 ns against the project's
+20 ns, where the low passives leave less charge in the tail reservoir
+(extracted sense block and comparator, listed in ``signoff/pending``). The
+offset sigma stays at 1.89 mV or below and the shared offset within
+1.92 mV. The bias tracking stays within 0.53 points, and the peak device
+voltage without VDDC stays at 1.86 V or below (extracted bridge, biasgen and
+DAC, the earlier crossings run).
 
 Comparator noise
 ----------------
@@ -312,11 +315,9 @@ running and every other input toggling once in ten cycles), which is
 Layout
 ------
 
-The bridge, bias generator and DAC are drawn by one Magic Tcl script each from
-the kit's device generators, pass DRC in Magic and KLayout and LVS, and are
-extracted with capacitance only. The sense block and comparator are not
-drawn, so their rows are on the schematic with estimated wire loads, and the
-logic is placed and routed by the flow only.
+Every analog block is drawn by one Magic Tcl script from the kit's device
+generators, passes DRC in Magic and KLayout and LVS, and is extracted with
+capacitance only. The logic is placed and routed by the flow only.
 
 .. figure:: bridge.png
 
@@ -330,25 +331,35 @@ logic is placed and routed by the flow only.
 
    DAC string and switches.
 
+.. figure:: sense.png
+
+   Sense block: the hold caps as one common-centroid array of unit MIM caps
+   inside a ring of dummies, the divider and its replica in one row with
+   dummies, and the switches as matched pairs.
+
+.. figure:: comparator.png
+
+   Comparator: the input pair as a common-centroid array with dummies in
+   one n-well ring, the latch and SR latch mirrored about its axis, and the
+   tail reservoir below.
+
 Open items
 ----------
 
 These are the project's open items, each also listed in ``signoff/pending``.
-No row of the specification is missed.
+No row of the specification is missed. The limiter, the assembled core with
+its LEF and the shorter drain wiring of the bridge are not built yet.
 
 - At 10 dBm into 250 ohm the codes lie within a few tenths of a point, so
   the locked code wanders (4 at typical and slow_cold, 0 at fast_hot). The
   floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
   450 ohm keeps vbn above the 10 dBm optimum at every code. Freeing the codes would
   take the VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
-- The comparator's offset sigma (2.18, 1.97 and 2.40 mV) meets the
-  specification's 2.5 mV but not the 1.2 mV design target that keeps three
-  sigma near one PCE point. Inside its sense block the StrongARM gains about
-  1.8 mV (rss) over a bench with driven inputs, for a cause not yet found.
-- The held node of the sense block floats while en is low, so the first
-  sample of a search kicks vdh through the hold cap. After a long idle this
-  can bias the first trials toward worse and end the search at code 3, which
-  lies within 0.15 points of the best at 6 dBm at every corner.
+- The offset sigma in the sense block meets the specification's 2.5 mV but
+  not the 1.2 mV design target that keeps three sigma near one PCE point
+  (figures above). The pfet_01v8_lvt input pair alone accounts for 1.4 mV
+  at its present size, and a larger pair needs larger hold caps and a
+  stiffer divider with it.
 - The model picks the transistors' best code at 6 dBm, but above code 4 its
   PCE falls too slowly at typical and fast_hot, so code 7 reads 2.8 and
   3.6 points high. The logic bench's check against the best code is

@@ -225,9 +225,9 @@ keeps the numbering of that reading.
        search is kicked through the hold cap and vdh recovers for 50 ns of
        the 100 ns sample.
      - minor
-     - Open. The settle checks repeat the sample when the kick reads as a
-       rise.
-     - logic bench's sense model; ``signoff/pending``
+     - Closed with case 26: keepers hold both held nodes at vref while en
+       is low, and the first sample spans the two-cycle wait.
+     - project row first_sample_error
    * - 24
      - The comparator's 40/3 um input pair presents about 0.67 pF, a third
        of the 2 pF hold cap where the budget asks for a tenth, so the swap's
@@ -236,3 +236,103 @@ keeps the numbering of that reading.
      - Kept, because the pair's area sets the offset. The logic bench
        models the 0.67 pF.
      - logic bench
+
+Third round
+-----------
+
+With every row of the specification met on the drawn bridge, bias generator
+and DAC, the plan beyond the specification was read against the
+specification and worked through by hand, with runs on the landed design.
+Cases 25 and 27 to 30 and 33 concern the limiter, the assembled core and the
+bridge's drain wiring, which are not built yet and are listed in
+``signoff/pending``. The others are closed by the drawn sense block and
+comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Nothing limits the core above the specification's range. At 13 dBm
+       into 450 ohm VOUT reaches 1.87 V and the pump clamps see 2.26 V of
+       VGS, and at 10 dBm into 1 kOhm the peaks reach 1.93 V.
+     - serious
+     - Open: a limiter that needs no VDDC, and absolute maximum ratings.
+     - ``signoff/pending`` (limiter)
+   * - 26
+     - The hold path settled with 50 ns in a 100 ns sample, so a kept trial
+       carried 13% of its own step into the next comparison, and a held
+       node 0.3 V off after a long idle left tens of mV on the first sample.
+     - serious
+     - Keepers on both held nodes while en is low, the first sample
+       asserted from en through the two-cycle wait, and a 20 + 20 kOhm
+       divider. A kept 7 mV step leaves 0.11, 0.22 and 0.04 mV, and the
+       first sample after idle reads within 0.05 mV of a settled start.
+     - project rows first_sample_error and carry_over; row settle of the
+       sense configuration
+   * - 27
+     - A clamp on VOUT cannot protect the gates, because each gate swing
+       follows the RF amplitude, about 0.34 V above VOUT at 13 dBm.
+     - serious
+     - Open: limit the RF amplitude with a shunt across the inputs.
+     - ``signoff/pending`` (limiter)
+   * - 28
+     - Detuning the bridge toward off raises the port voltage by up to
+       1.9 times.
+     - serious
+     - Dropped from the plan.
+     - ``signoff/pending`` (limiter)
+   * - 29
+     - A limiter built from device thresholds alone has no window between
+       passing 10 dBm into 450 ohm and clamping by 1.95 V.
+     - serious
+     - Open: a reference from the RF input or VOUT with gain, and rows for
+       its loop and start-up.
+     - ``signoff/pending`` (limiter)
+   * - 30
+     - Straps sized for 5 mA fail electromigration at 16 dBm into 100 ohm,
+       and a wider VOUT strap under the drain strap adds to the drain.
+     - serious
+     - Open: straps sized at the worst protected case, drains never over
+       VOUT or VSS.
+     - ``signoff/pending`` (core_assembly)
+   * - 31
+     - The StrongARM pulled x1 and x2 0.52 to 0.60 V below vss at the
+       strobe edge, forward-biasing the reset devices' drains beside the
+       floating held nodes.
+     - serious
+     - The resets have their own driver with a slow pull-down, so they hold
+       x and o while the pair's channel forms. The largest forward bias is
+       0.15, 0.19 and 0.13 V.
+     - project row junction_forward (offset bench, 30 samples)
+   * - 32
+     - The offset sigma in the sense block was 2.40 mV at fast_hot, with
+       1.8 mV (rss) of it appearing only inside the sense block.
+     - serious
+     - The kick bench and group-wise mismatch runs found the latch PMOS and
+       the swap switches. The swap switches are 1.5 um wide, so both
+       decisions of a trial see the same offset, and the latch PMOS doubled
+       in width. Sigma is 1.69, 1.47 and 1.90 mV extracted, above the 1.2 mV
+       target after three recorded attempts.
+     - row offset_sigma; kick bench; ``signoff/pending``
+       (offset_sigma_target)
+   * - 33
+     - Each drain node of the drawn bridge carries about 127 fF of wiring,
+       so eq. 9 no longer matches the drawn drain and extraction costs 3 to
+       5 points at 6 dBm.
+     - minor
+     - Open: drain wiring of at most 60 fF and tuning caps resized.
+     - ``signoff/pending`` (drain_wiring)
+   * - 34
+     - The sense block and comparator were simulated as schematics without
+       wire loads on their inner nets.
+     - minor
+     - Both are drawn and extracted, and every row that uses them runs on
+       the extractions.
+     - ``signoff/sense.toml``, ``signoff/comparator.toml``; the cells of
+       ``signoff/harvest.toml``

@@ -142,20 +142,78 @@ Sense and comparator
   at slow_cold, and the tail ended at 1.07 V. A 288 fF reservoir behind a
   1/0.5 um switch, with latch devices of L 0.35 um, gives 2.18, 1.97 and
   2.40 mV and 9.6, 14.9 and 8.1 ns.
-- Open: the held node floats while en is low, so the first sample of a
-  search resets it from wherever it floated and kicks vdh through the 2 pF
-  hold cap. vdh recovers with a 50 ns time constant in the 100 ns sample, and
-  the first comparison after it can read tens of mV off (logic bench's sense
-  model). The settle checks and the search's rules bound the effect, and the
-  whole-circuit runs lock within the cal_vs_best row.
-- Open: the 40/3 um input pair presents about 0.67 pF, a third of the 2 pF
-  hold cap where the budget asks for a tenth, because its area sets the
-  offset sigma. The swap's charge sharing cuts the swapped signal to about
-  half. The logic bench models the 0.67 pF and passes.
-- Open: inside its sense block the StrongARM gains about 1.8 mV of sigma
-  (rss) over a bench with driven inputs, against 0.45 mV for the double-tail.
-  Wider swap switches left it unchanged, so the cause is not found. A 0.5/1 um
-  tail switch gave 2.05 mV at fast_hot but took 34 ns at slow_cold.
+- The held node floated while en was low, so the first sample of a search
+  reset it from wherever it had drifted and kicked vdh through the hold cap,
+  which then recovered with a 50 ns time constant in a 100 ns sample. With
+  the held node preset 0.3 V off vref, the first comparison read -2.5, -6.3
+  and -0.70 mV off a settled start (first_sample bench, landed sense block,
+  typical, slow_cold, fast_hot). A keeper now holds held at vref while en is
+  low, like the one on matched, and sample is asserted from en through the
+  two-cycle wait, so the caps track for 300 ns. The error is now -0.019,
+  -0.046 and -0.008 mV (row first_sample_error, extracted).
+- A kept step carried 0.96, 1.32 and 0.61 mV of a 7 mV step into the next
+  comparison (kick bench, landed sense block), because the 2 pF hold cap
+  charged through 25 kOhm and vref's own source. The divider is now
+  20 + 20 kOhm (18.5 uA at 0.74 V while calibrating), which leaves 0.11,
+  0.22 and 0.04 mV (row carry_over, extracted). 25 + 25 kOhm still left
+  0.35 mV at slow_cold.
+- The StrongARM pulled x1 and x2 0.52, 0.29 and 0.60 V below vss at the
+  strobe edge, and o1 and o2 up to 0.29 V, forward-biasing the reset
+  devices' drains. About half came from the resets' own gate charge as
+  strobeb fell, the rest from the pair's channel charge as the tail rose.
+  Half-size dummy devices driven by strobe took the dip only from 0.60 to
+  0.50 V. The resets now have their own driver with a slow pull-down
+  (0.42/1.5 um), so they hold x and o while the channel forms. The largest
+  forward bias in a trial is now 0.15, 0.19 and 0.13 V (row
+  junction_forward, extracted). With a 0.42/2 um pull-down it was 0.12 V at
+  fast_hot, but the sigma rose by about 0.2 mV, and equalizers across x1-x2
+  and o1-o2 did not win it back.
+- The kick bench separated the in-block offset. With the device mismatch
+  switched off one group at a time (schematic, fast_hot, 30 samples), the
+  latch PMOS contributed about 1.5 mV rss, the input pair 1.1 mV, the x
+  resets 0.9 mV and the sense block's switches 0.9 mV. Larger hold caps
+  (4 and 8 pF) moved the sigma by less than the sampling error, so the
+  comparator's input capacitance was not the cause. The decision after a
+  swap also carried an offset of its own. Over 30 samples the direct and
+  swapped trip points correlated by only -0.4 instead of -1, and the swap
+  switches' mismatch alone (0.5 um wide, 12 mV of threshold sigma) explained
+  most of the part that swapping did not cancel. Both decisions now pass
+  through 1.5 um swap switches, the correlation is -0.86 and the shared
+  offset's spread fell from 1.0 to 0.5 mV.
+- Drawn, the comparator decided in 23.6 ns at slow_cold where the schematic
+  took 13.7 ns, because about 14 fF of wiring lies on each x node and 10 fF
+  on each o node. A larger reservoir alone cost gain at fast_hot. The tail
+  switch turned out to set the speed. At 1/0.5 um with a 392 fF reservoir
+  the drawn comparator decided in 21 ns at slow_cold. At 1/0.25 um it took
+  13.5 to 16.4 ns (with 512 and 288 fF), but gave 2.4 to 3.6 mV of sigma at
+  fast_hot. 1/0.4 um with 392 fF gives 18.2 ns and 1.90 mV.
+- Offset sigma in the sense block against the 1.2 mV design target, three
+  recorded attempts (30 samples, offset bench):
+
+  1. Input pair 80/3 um with a 578 fF reservoir: 1.66, 1.41 and 2.03 mV
+     (schematic). The larger pair raised its own input capacitance toward
+     the hold cap, and fast_hot stayed above 2 mV.
+  2. Input pair 120/3 um, latch PMOS 16/0.35 um, latch NMOS 8/0.35 um,
+     hold caps of 4 pF and an 882 fF reservoir: 1.26 mV at fast_hot
+     (schematic). The pair's 2 pF of gate capacitance would share almost the
+     whole swapped signal with a 2 pF hold cap, and 4 pF caps would need
+     a divider near 10 kOhm to settle, about 37 uA from VOUT. Not adopted.
+  3. Input pair 60/3 um, a 512 fF reservoir and a 1/0.25 um tail switch:
+     1.78 mV at fast_hot on the schematic over 100 samples, but 2.4 to
+     3.2 mV extracted, because the stiff tail integrates at high overdrive
+     and the drawn x nodes add load.
+
+  The adopted comparator (pair 40/3 um, latch PMOS 8/0.35 um, 392 fF, tail
+  switch 1/0.4 um, slow reset release) in the mended sense block gives 1.69,
+  1.47 and 1.90 mV extracted, so the target stays open in
+  ``signoff/pending``. The pfet_01v8_lvt pair alone gives 1.4 mV at 40/3 um
+  (mismatch coefficient 10.9 mV um, against 5.9 for pfet_01v8, which stops
+  conducting near 0.3 V common mode at slow_cold). Halving it needs four
+  times the area and so four times the input capacitance, with hold caps and
+  a divider that grow with it.
+- Open: the pair presents about 0.67 pF, a third of the hold cap where the
+  budget asks for a tenth. A swap in reset shares 1.0 to 1.1 mV of a 7 mV
+  difference (kick bench, share_diff_mv), and the logic bench models it.
 
 Bias generator against power
 ----------------------------

@@ -53,35 +53,45 @@ a single output.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 11e56c4 on a clean
+Every figure below comes from the `.ci/run` of commit @RUN@ on a clean
 clone, at a 20 ps maximum step, which ended in SIGNOFF PASS for every
-configuration. The bridge, bias generator and DAC are their extracted
-layouts (capacitance only), and the sense block, comparator and logic output
-cells are schematics, which is why signoff's own table calls these runs
-schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V,
--40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
+configuration. Every analog block is its extracted layout (capacitance
+only): bridge, bias generator, DAC, sense block and comparator. The logic
+output cells are kit inverters, which is why signoff's own table calls the
+calibrate runs schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
+85 C, low).
 
 | Figure | Specification | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 59.1% | 57.4% |
 | Locked code, 6 dBm | | 2 | 2 | 1 |
 | Best forced code and its PCE, 6 dBm | | 2, 59.4% | 2, 59.1% | 2, 57.5% |
-| Best forced PCE less calibrated PCE | at most 2 points | 0.00 | -0.01 | 0.15 |
-| Cycles from start to done, 6 dBm | at most 50 | 39 | 39 | 45 |
-| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.7% (code 2) | 28.1% (code 5) | 40.9% (code 1) |
-| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.3% (code 4) | 64.9% (code 4) | 61.7% (code 0) |
+| Best forced PCE less calibrated PCE | at most 2 points | 0.01 | 0.02 | 0.15 |
+| Cycles from start to done, 6 dBm | at most 50 | 39 | 27 | 50 |
+| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.7% (code 2) | 29.5% (code 4) | 40.9% (code 1) |
+| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.5% (code 0) | 65.0% (code 3) | 61.7% (code 0) |
 | Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.73, 1.73 V | 1.73, 1.78 V | 1.71, 1.66 V |
-| Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.71 V | 1.82 V | 1.71 V |
+| Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.70 V | 1.81 V | 1.71 V |
 | Peak VGS, VDS or VGD, 10 dBm, 450 ohm, VDDC off | project row stress_vddc_off: at most 1.95 V | 1.81 V | 1.83 V | 1.76 V |
 | Loss at 0 or 10 dBm of the code best at 6 dBm | project row tracking_pts: at most 3 points | 0.15 | 1.51 | 0.25 |
 | S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.0 dB | -17.3 dB |
-| Comparator offset sigma, 30 samples | at most 2.5 mV | 2.18 mV | 1.97 mV | 2.40 mV |
-| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 32.6 uA | | |
-| Offset shared by both swap states, worst of 30 | project row: within 2 mV | -1.21 mV | -1.01 mV | -1.47 mV |
-| Comparator decision at 1 mV, worst of 30 | project row: at most 20 ns | 9.6 ns | 14.9 ns | 8.1 ns |
+| Comparator offset sigma in its sense block, 30 samples | at most 2.5 mV (1.2 mV target) | 1.69 mV | 1.47 mV | 1.90 mV |
+| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 33.2 uA | | |
+| Offset shared by both swap states, worst of 30 | project row offset_common: within 2 mV | -1.17 mV | -0.60 mV | -1.99 mV |
+| Comparator decision at 1 mV, worst of 30 | project row decide_time: at most 20 ns | 10.3 ns | 18.2 ns | 8.7 ns |
+| Largest junction forward bias in the sense block and comparator over a trial, worst of 30 | project row junction_forward: at most 0.3 V | 0.15 V | 0.19 V | 0.13 V |
+| First sample after 10 us idle with held 0.3 V off, against a settled start | project row first_sample_error: within 0.3 mV | -0.019 mV | -0.046 mV | -0.008 mV |
+| Step that one decision leaves on held less matched | project row decision_step: at most 0.3 mV | 0.067 mV | 0.048 mV | 0.093 mV |
+| Kept 7 mV step still on held less matched at the next comparison | project row carry_over: within 0.3 mV | 0.11 mV | 0.22 mV | 0.04 mV |
 | VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 46 ns | 20 ns |
 | Model PCE less transistor PCE, 6 dBm, model's best code | at most 3 points | 0.87 (code 2) | 0.21 (code 1) | 1.18 (code 2) |
 | Smallest vbn step a code, model bench | project row model_vbn_step: at least 24 mV | 30.1 mV | 25.1 mV | 32.9 mV |
+
+The search at 6 dBm takes 50 cycles at fast_hot, the lock bound. The
+settle checks hold code 3 for 23 cycles, the trial of code 4 splits and its
+retry at code 5 is rejected, codes 2 and 1 are kept and code 0 is rejected
+(search record of the same run).
 
 The rows that no corner bears on, in the same run:
 
@@ -89,16 +99,16 @@ The rows that no corner bears on, in the same run:
 |---|---|---|
 | Failed checks of the logic bench (75 cases and 477 checks at each corner's model) | none | 0 |
 | Outputs unknown after reset (59 cases) | none | 0 |
-| Worst slack of the routed logic, slow corner, 5% derate | at least 0 | 0.82 ns (hold; setup 9.30 ns) |
-| Worst slack, fast corner, 5% derate | at least 0 | 0.203 ns (hold; setup 9.81 ns) |
+| Worst slack of the routed logic, slow corner, 5% derate | at least 0 | 0.877 ns (hold; setup 9.31 ns) |
+| Worst slack, fast corner, 5% derate | at least 0 | 0.213 ns (hold; setup 9.82 ns) |
 | Routing, DRC and antenna violations | none | 0 |
-| Logic power at 10 MHz, typical (vectorless) | | 32.3 uW, 232 cells, 2,271 um2 |
+| Logic power at 10 MHz, typical (vectorless) | | 35.8 uW, 250 cells, 2,326 um2 |
 
 The flow times the slow corner with the ss_n40C_1v60 library and the fast
 corner with ff_n40C_1v95, because the kit's sky130hd platform has no 1.62 V
 or 1.98 V views, and both read the flow's own extraction at nominal RC.
-The logic's 17.9 uA at 1.8 V and the transistors' 32.6 uA give about
-50.5 uA of VDDC current during calibration.
+The logic's 19.9 uA at 1.8 V and the transistors' 33.2 uA give about
+53 uA of VDDC current during calibration.
 
 The drawn blocks' own configurations, in the same CI run:
 
@@ -107,8 +117,10 @@ The drawn blocks' own configurations, in the same CI run:
 | `signoff/bridge.toml` | PCE at 6 dBm with bench biases, at least 35% | 60.7% | 61.5% | 58.8% |
 | `signoff/biasgen.toml` | vbn step a code, at least 24 mV | 32.0 mV | 29.4 mV | 34.6 mV |
 | `signoff/dac.toml` | DAC step a code, at least 100 mV | 139 mV | 114 mV | 154 mV |
+| `signoff/sense.toml` | held against matched after a 100 ns sample that follows a 14 mV step of vout, at most 0.3 mV | 0.081 mV | 0.169 mV | 0.031 mV |
+| `signoff/comparator.toml` | decision at 1 mV on 2 pF inputs, at most 20 ns | 9.5 ns | 16.6 ns | 7.9 ns |
 
-Each passes DRC in KLayout and Magic and LVS. The four planted faults
+Each passes DRC in KLayout and Magic and LVS. The five planted faults
 (`tests/faults/`) are caught in the same run:
 
 | Fault | Slip | Caught by |
@@ -117,6 +129,7 @@ Each passes DRC in KLayout and Magic and LVS. The four planted faults
 | biasgen_summing_resistor | a summing resistor drawn at 12 kOhm instead of 50 kOhm in schematic and layout alike | vbn step (11.8 to 12.9 mV) |
 | dac_code_on_wrong_tap | code 3's switch on tap 5 in schematic and layout alike, so LVS matches | model_vbn_step (0.02 to 0.07 mV over the three corners) |
 | logic_outputs_not_reset | the logic's output registers taken out of reset | reset test (5 unknown outputs) |
+| sense_unit_on_held_side | one matched unit of the hold-cap array drawn as a held unit in the layout | LVS |
 
 Extraction costs 3 to 5 points of PCE at 6 dBm against the schematic. The
 tracking bench gives 63.2, 63.9 and 60.3% at the best code on the schematic
@@ -139,9 +152,12 @@ code 2, typical, schematic):
 With the first cut's bias the NMOS turned on at 0.76 to 0.83 V at 6 dBm and
 the branches overlapped for 43% at 10 dBm into 450 ohm.
 
-`.ci/run` took 23.6 minutes on 8 cores, of which `signoff run
-signoff/harvest.toml` took 1,329 s and the three block configurations 26 s.
-The longest runs are still the calibrate runs with the staircase. In the
+`.ci/run` took @CIMIN@ minutes on 8 cores, of which `signoff run
+signoff/harvest.toml` took @HARVEST@ s and the five block configurations
+@BLOCKS@ s, over the 30-minute aim. The calibrate runs take 155 CPU minutes
+of the harvest configuration's 203, and the slowest (6 dBm with the
+staircase, fast_hot) took 21 minutes, with the sense block and comparator
+extracted. The longest runs are still the calibrate runs with the staircase. In the
 tolerance study (`make tolerance-study`, code 3, typical) reltol 5e-3 moved
 PCE by 0.07 points at 50 s of CPU against 121 s, but trtol 3 moved it by
 0.35 points and the trtol results did not move steadily, so the decks keep
@@ -152,17 +168,20 @@ Known shortfalls, all listed in `signoff/pending`:
 - At 10 dBm into 250 ohm the codes lie within a few tenths of a point,
   because the floor from VOUT that holds the NMOS gate-drain stress at
   10 dBm into 450 ohm keeps vbn above the 10 dBm optimum at every code. The
-  search locks code 4 at typical and slow_cold and code 0 at fast_hot.
+  search locks code 0 at typical and fast_hot and code 3 at slow_cold.
   Freeing the codes would take the VDDC-off gate-drain peak at slow_cold
   from 1.83 to about 1.93 V.
-- The StrongARM's offset sigma meets the 2.5 mV limit, but with 0.1 mV to
-  spare at fast_hot, and it is above the 1.2 mV design target.
-- The held node of the sense block floats while en is low, so the first
-  sample of a search is kicked.
+- The offset sigma in the sense block meets the 2.5 mV limit with 0.6 mV to
+  spare at fast_hot, but it is above the 1.2 mV design target. Three
+  recorded attempts are in `doc/failures.rst`.
+- The shared offset at fast_hot (-1.99 mV) and the decision time at
+  slow_cold (18.2 ns) leave little margin on their project rows.
 - The model falls too slowly above code 4 at typical and fast_hot (code 7
   reads 2.8 and 3.6 points high).
 - At 6 dBm the NMOS still turns on with about 0.27 V across it, and at
   10 dBm into 450 ohm both switches turn on hard.
+- Not built yet: a limiter above the specification's range, the assembled
+  core with its LEF, and shorter drain wiring in the bridge.
 
 ## Use
 
@@ -201,26 +220,37 @@ comparator-noise`, `make model-params` and `make sweeps` (see Model), and
 | bridge | `circuits/bridge.spice` | rfp rfn lxp lxn dp dn gn1 gn2 gp1 gp2 vout vbn vbp vss | 4 |
 | biasgen | `circuits/biasgen.spice` | rfp rfn vout vdn vbn vbp vddc vss | 11 |
 | dac | `circuits/dac.spice` | sel0 .. sel7 vdn vref vddc vss | 14 |
-| sense | `circuits/sense.spice` | vout en sample swap vref vdh inp inm vddc vss | 12 |
-| comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 22 |
+| sense | `circuits/sense.spice` | vout en sample swap vref vdh inp inm vddc vss | 13 |
+| comparator | `circuits/comparator.spice` | inp inm strobe vddc vss cmp | 24 |
 | harvest_cal | `rtl/harvest_cal.sv`, `circuits/harvest_cal.spice` | clk rst_n start cmp force code_in[2:0] sel[7:0] en sample swap strobe busy done | 28 (output cells) |
 | harvest_core | `circuits/harvest_core.spice` | rfp rfn lxp lxn vout sel0 .. sel7 en sample swap strobe cmp vddc vss | |
 
-The whole-circuit deck holds 91 MOSFETs. Each of the 14 logic outputs passes
+The whole-circuit deck holds 94 MOSFETs. Each of the 14 logic outputs passes
 through one kit inverter (sky130_fd_sc_hd__inv_1 on VDDC), which stands for
 the synthesised logic's output cells.
 
 The comparator is a PMOS-input StrongARM with a dynamic-bias tail, as in
 Bindra et al. (A 1.2-V Dynamic Bias Latch-Type Comparator in 65-nm CMOS With
 0.4-mV Input Noise). The pfet_01v8_lvt input pair (40/3 um) and the
-cross-coupled latch are stacked on one tail, which runs from a 288 fF MIM
-reservoir charged to VDDC while strobe is low. The tail falls as the pair
-integrates, so the integration stops by itself and the kick on the floating
-held nodes stays common mode. The reservoir leaves the tail at 1.0 V at
-fast_hot, enough for the latch outputs to reach valid levels for the NOR SR
-latch that holds cmp through precharge. A stiff-tail StrongARM gave 6 to 8 mV
-of offset sigma, and the double-tail that stood in for a while missed the
-decision time and the shared offset at two crossings (`doc/failures.rst`).
+cross-coupled latch are stacked on one tail, which runs from a 392 fF MIM
+reservoir charged to VDDC while strobe is low, through a 1/0.4 um tail
+switch. The tail falls as the pair integrates, so the integration stops by
+itself and the kick on the floating held nodes stays common mode. The reset
+devices have their own driver with a slow pull-down, so they let go of x1,
+x2, o1 and o2 over about 2 ns while the tail rises. The pair's channel
+charge is then drawn through them and not through drain junctions forward
+biased below VSS. A NOR SR latch holds cmp through precharge. A stiff-tail
+StrongARM gave 6 to 8 mV of offset sigma, and the double-tail that stood in
+for a while missed the decision time and the shared offset at two crossings
+(`doc/failures.rst`).
+
+The sense block holds both held nodes at vref through keepers while en is
+low, and the logic asserts sample from en through the two-cycle wait, so a
+search starts from the same charge after any idle time. The 20 + 20 kOhm
+divider settles a kept step within the one-cycle sample that follows it.
+Both decisions of a trial pass through 1.5 um swap switches, because with
+minimum switches their mismatch gave the direct and the swapped decision
+offsets of their own, which swapping does not cancel.
 
 Its input-referred noise is an estimate, because ngspice has no periodic
 noise analysis: `.noise` with the integration phase linearised at its middle
@@ -285,7 +315,7 @@ gate on the same random enables and resets and compares the traces.
 
 ## Layout
 
-The bridge, bias generator and DAC are drawn by one Magic Tcl script each
+Every analog block is drawn by one Magic Tcl script
 (`layout/NAME.tcl`, `make layout` into `build/layout/`) from the kit's device
 generators, and each has its own configuration of kind analog
 (`signoff/NAME.toml`) with DRC, LVS, extraction and one row on the block
@@ -297,6 +327,8 @@ metal in the top cell.
 | bridge | 24,400 um2 | 4 MOSFETs, 22 MIM, 4 resistors | 29 (1,652 fF) | PCE at least 35% at 6 dBm with bench biases |
 | biasgen | 13,660 um2 | 11 MOSFETs, 8 MIM, 26 resistor segments | 110 (408 fF) | vbn step at least 24 mV a code |
 | dac | 3,860 um2 | 14 MOSFETs, 14 resistors (2 dummies) | 137 (175 fF) | DAC step at least 100 mV a code |
+| sense | 6,480 um2 | 13 MOSFETs, 24 MIM (16 dummies), 6 resistors (2 dummies) | 78 (390 fF) | held against matched at most 0.3 mV off after a 100 ns sample |
+| comparator | 2,530 um2 | 34 MOSFETs (input pair as 4 fingers a side, 4 dummies), 1 MIM | 105 (319 fF) | decision at 1 mV on 2 pF inputs within 20 ns |
 
 - bridge (`doc/bridge.png`): mirror-symmetric about the differential axis.
   Each switch is a row of 10 um fingers in a tap ring (substrate taps on VSS
@@ -310,6 +342,19 @@ metal in the top cell.
   VOUT through its own ring.
 - dac (`doc/dac.png`): the twelve string segments in one row with a dummy
   at each end, and the switches under the string in tap order.
+- sense (`doc/sense.png`): the two hold caps as four 16 um units each in
+  one array (ABBA over BAAB) with a ring of narrow dummy units, so both have
+  their centroid at its centre. The array and its wiring map onto
+  themselves under a half turn that exchanges held with matched. The divider
+  and its replica are one row of six identical segments with a dummy at
+  each end, and each held switch has its matched twin turned by a half turn.
+- comparator (`doc/comparator.png`): the input pair as two rows of four
+  10/3 um fingers (ABBA over BAAB) with a dummy at each row end, in one
+  n-well ring. The latch, resets and SR latch are mirrored about the pair's
+  axis, the PMOS row turned so its gates face the NMOS row across a short
+  channel, and the reservoir lies below. About 14 fF of wiring sits on each
+  x node and 10 fF on each o node, which is why the drawn comparator needs
+  the faster tail switch.
 
 signoff's own extraction writes one device per finger, which gives the
 bridge 112 MOSFETs. `make pex` extracts the bridge flat with Magic
@@ -327,13 +372,15 @@ resistor network in the kit's model; the ngspice time fell from 17.5 to
 |---|---|---|
 | calibrate | `benches/calibrate.sp` | Front end, core and logic: 0.5 us power-up, start, the search, and a 0.3 us window after done, where the run ends. At 6 dBm into 250 ohm each code is then forced for 250 ns. At 10 dBm into 450 ohm the search is skipped and the eight codes are forced from 520 ns. `meas/calibrate_report.tcl` turns the run's files into figures. |
 | tracking | `benches/tracking.sp` | Bridge, biasgen and DAC with the select lines driven from the bench: every code at 0, 6 and 10 dBm into 250 ohm, as a staircase after 1.2 us (0 dBm) or 0.8 us of settling. `meas/tracking_report.tcl` gives tracking_pts and the best code at each power. |
-| offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh, in both swap states |
+| offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh, in both swap states, the decision time and the largest forward bias of any junction of both blocks over the trial |
+| kick | `benches/kick.sp` | Comparator in its sense block through one trial with both held nodes equal: the step on held and matched across sample release, each strobe edge, decision and fall and the swap, for a decision in each direction, with strobes, swap or both held off to separate them; the step one decision leaves, and the carry of a kept 7 mV step |
+| first_sample | `benches/first_sample.sp` | A trial after 10 us with en low and held preset 0.3 V below vref, against the same trial from a settled node |
 | startup | `benches/startup.sp` | Core from rest with VDDC held at 0 V: the rise of VOUT at 0 dBm into 250 ohm, and the peak VGS, VDS and VGD of every bridge and bias device at 10 dBm into 450 ohm (`meas/startup_report.tcl`) |
 | switching | `benches/switching.sp` | Schematic only, `make switching`: turn-on and turn-off of each switch where its drain current crosses 5% of its peak, and the overlap of both switches of a branch |
 | comparator_noise | `benches/comparator_noise.sp` | `make comparator-noise`: input-referred noise estimate from `.noise` with the integration phase linearised, schematic |
 | model | `benches/model/model.tcl` | Command bench: the model's block runs, the model and the transistors at the model's best code (see Model) |
 | logic, reset, flow | `make logic-bench`, `make test-reset`, `make flow` | Command benches that no corner bears on (see Calibration logic) |
-| bridge, biasgen, dac | `benches/NAME.sp` | One short bench a drawn block, in its own configuration |
+| bridge, biasgen, dac, sense, comparator | `benches/NAME.sp` | One short bench a drawn block, in its own configuration |
 | bridge_bias | `benches/bridge_bias.sp` | Plain ngspice: gate biases from bench sources against PCE |
 | step_study | `benches/step_study.sp` | `make step-study`: PCE against the maximum time step |
 
