@@ -105,8 +105,9 @@ Operation
 RF arriving on the inputs charges VOUT through the switches' drain
 junctions, then through the switches as the bias generator wakes up, with
 or without VDDC. Once VDDC is up, a rising start begins the search at
-code 3. The logic samples the halved VOUT on a series hold capacitor and
-steps the code. Each trial waits two cycles and strobes the comparator twice,
+code 3. The logic samples the halved VOUT on a series hold capacitor, the
+first time for three cycles from the rising en so the caps settle from
+idle, and steps the code. Each trial waits two cycles and strobes the comparator twice,
 once with its inputs swapped, and keeps the new code only when both decisions
 call it better. Settle checks repeat the start code while VOUT still rises, a
 split decision tries the code beyond once, and the search ends at the last
@@ -126,8 +127,8 @@ project's own bounds. Sampled rows give the worst of 30 fixed-seed mismatch
 samples. The logic rows are single runs that no corner bears on, and the
 logic bench covers the model parameters of all three corners in its one run.
 
-The table comes from the clean-clone ``.ci/run`` of commit 11e56c4, which
-took 23.6 minutes on 8 cores and ended in SIGNOFF PASS for every
+The table comes from the clean-clone ``.ci/run`` of commit d2ce37f, which
+took 29.6 minutes on 8 cores and ended in SIGNOFF PASS for every
 configuration.
 
 .. include:: results/figures.rst
@@ -151,11 +152,11 @@ The calibration at 6 dBm into 250 ohm, in the same run:
      - 2, 57.52%
    * - Cycles from start to done
      - 39
-     - 39
-     - 45
+     - 27
+     - 50
    * - Locked code at 0 and 10 dBm
-     - 2, 4
-     - 5, 4
+     - 2, 0
+     - 4, 3
      - 1, 0
 
 The model bench at the same corners (model against extracted transistors at
@@ -271,7 +272,7 @@ Calibration record
 
    Code and VOUT against clock cycle during the search at 6 dBm into
    250 ohm, typical, extracted core, read 5 ns before each rising clock edge
-   from start to done (``.ci/run`` of commit 11e56c4). Three settle checks
+   from start to done (``.ci/run`` of commit d2ce37f). Three settle checks
    hold code 3, code 4 is rejected, code 2 is kept, code 1 is rejected, and
    the search locks code 2 after 39 cycles.
 
@@ -295,7 +296,8 @@ Comparator noise
 
 The comparator's input-referred noise is an estimate, because ngspice has no
 periodic noise analysis. ``.noise`` with the integration phase linearised at
-its middle (``make comparator-noise``, schematic) gives 150, 127 and
+its middle (``make comparator-noise``, schematic of the comparator before it
+was resized for drawing, not rerun since) gives 150, 127 and
 169 uV rms at typical, slow_cold and fast_hot, over a noise bandwidth of
 1/(2T) with T the integration time (5.3, 7.4 and 4.2 ns). Flicker noise
 below 1 MHz and the latch's regeneration are left out.
@@ -304,12 +306,12 @@ VDDC current
 ------------
 
 VDDC feeds the DAC, the bias generator's diode references, the sense block,
-the comparator and the logic. The transistors draw 32.6 uA on average during
+the comparator and the logic. The transistors draw 33.2 uA on average during
 calibration at typical, 1.8 V, 27 C (row iddc_cal, extracted core, with the
 logic's 14 output cells as kit inverters). The flow gives the logic
-32.3 uW at 10 MHz (``make flow``, typical library, vectorless, with the clock
+35.8 uW at 10 MHz (``make flow``, typical library, vectorless, with the clock
 running and every other input toggling once in ten cycles), which is
-17.9 uA at 1.8 V. Together that is about 50.5 uA against the specification's
+19.9 uA at 1.8 V. Together that is about 53 uA against the specification's
 100 uA. The current after done was not measured.
 
 Layout

@@ -260,7 +260,9 @@ comparator.
    * - 25
      - Nothing limits the core above the specification's range. At 13 dBm
        into 450 ohm VOUT reaches 1.87 V and the pump clamps see 2.26 V of
-       VGS, and at 10 dBm into 1 kOhm the peaks reach 1.93 V.
+       VGS, and at 10 dBm into 1 kOhm the peaks reach 1.93 V (the review's
+       runs on the landed design, typical, bridge, biasgen and DAC
+       extracted).
      - serious
      - Open: a limiter that needs no VDDC, and absolute maximum ratings.
      - ``signoff/pending`` (limiter)

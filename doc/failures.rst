@@ -159,8 +159,9 @@ Sense and comparator
   0.35 mV at slow_cold.
 - The StrongARM pulled x1 and x2 0.52, 0.29 and 0.60 V below vss at the
   strobe edge, and o1 and o2 up to 0.29 V, forward-biasing the reset
-  devices' drains. About half came from the resets' own gate charge as
-  strobeb fell, the rest from the pair's channel charge as the tail rose.
+  devices' drains. About half of the dip appeared at the strobeb edge,
+  before the tail had risen (the resets' own gate charge), and the rest as
+  the tail rose and the pair's channel formed.
   Half-size dummy devices driven by strobe took the dip only from 0.60 to
   0.50 V. The resets now have their own driver with a slow pull-down
   (0.42/1.5 um), so they hold x and o while the channel forms. The largest
@@ -168,10 +169,13 @@ Sense and comparator
   junction_forward, extracted). With a 0.42/2 um pull-down it was 0.12 V at
   fast_hot, but the sigma rose by about 0.2 mV, and equalizers across x1-x2
   and o1-o2 did not win it back.
-- The kick bench separated the in-block offset. With the device mismatch
-  switched off one group at a time (schematic, fast_hot, 30 samples), the
-  latch PMOS contributed about 1.5 mV rss, the input pair 1.1 mV, the x
-  resets 0.9 mV and the sense block's switches 0.9 mV. Larger hold caps
+- The kick bench, which runs without mismatch, leaves under 0.1 mV of net
+  step after a decision, so it could not explain the in-block offset. The
+  offset bench was rerun with the mismatch of one device
+  group at a time switched off (a very large mult on the kit device, runs
+  outside the project, schematic, fast_hot, 30 samples). The latch PMOS
+  contributed about 1.5 mV rss, the input pair 1.1 mV, the x resets 0.8 mV
+  and the sense block's switches 0.9 mV. Larger hold caps
   (4 and 8 pF) moved the sigma by less than the sampling error, so the
   comparator's input capacitance was not the cause. The decision after a
   swap also carried an offset of its own. Over 30 samples the direct and

@@ -53,7 +53,7 @@ a single output.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit @RUN@ on a clean
+Every figure below comes from the `.ci/run` of commit d2ce37f on a clean
 clone, at a 20 ps maximum step, which ended in SIGNOFF PASS for every
 configuration. Every analog block is its extracted layout (capacitance
 only): bridge, bias generator, DAC, sense block and comparator. The logic
@@ -152,12 +152,12 @@ code 2, typical, schematic):
 With the first cut's bias the NMOS turned on at 0.76 to 0.83 V at 6 dBm and
 the branches overlapped for 43% at 10 dBm into 450 ohm.
 
-`.ci/run` took @CIMIN@ minutes on 8 cores, of which `signoff run
-signoff/harvest.toml` took @HARVEST@ s and the five block configurations
-@BLOCKS@ s, over the 30-minute aim. The calibrate runs take 155 CPU minutes
-of the harvest configuration's 203, and the slowest (6 dBm with the
-staircase, fast_hot) took 21 minutes, with the sense block and comparator
-extracted. The longest runs are still the calibrate runs with the staircase. In the
+`.ci/run` took 29.6 minutes on 8 cores, of which `signoff run
+signoff/harvest.toml` took 1,678 s and the five block configurations
+35 s, just inside the 30-minute aim. The calibrate runs take 150 of the
+whole run's 204 CPU minutes, and the slowest (6 dBm with the staircase,
+fast_hot) took 20.7 minutes, over the 20-minute aim for one run, with the
+sense block and comparator extracted. The longest runs are still the calibrate runs with the staircase. In the
 tolerance study (`make tolerance-study`, code 3, typical) reltol 5e-3 moved
 PCE by 0.07 points at 50 s of CPU against 121 s, but trtol 3 moved it by
 0.35 points and the trtol results did not move steadily, so the decks keep
@@ -254,7 +254,9 @@ offsets of their own, which swapping does not cancel.
 
 Its input-referred noise is an estimate, because ngspice has no periodic
 noise analysis: `.noise` with the integration phase linearised at its middle
-(`benches/comparator_noise.sp`, `make comparator-noise`, schematic) gives
+(`benches/comparator_noise.sp`, `make comparator-noise`, schematic of the
+comparator before its latch PMOS, reservoir and tail switch were resized and
+its resets got their own driver; not rerun since) gives
 150, 127 and 169 uV rms at typical, slow_cold and fast_hot over a noise
 bandwidth of 1/(2T), with T the integration time (5.3, 7.4 and 4.2 ns).
 Flicker noise below 1 MHz and the latch's regeneration are left out.
@@ -300,7 +302,8 @@ The logic runs in ngspice through d_cosim around a Verilator model built from
 `rtl/harvest_cal.sv` by `make cosim`. The sequence is the one of the
 architecture plan: start at code 3, settle checks, two strobes a trial with
 the inputs swapped, a retry one code further after any split, and force with
-code_in as an override. The strobe is gated to the low half of the clock by
+code_in as an override. sample is asserted with en and held through the
+two-cycle wait, so the first sample of a search lasts three cycles. The strobe is gated to the low half of the clock by
 `rtl/harvest_strobe_gate.sv`, which the flow maps to the kit's clock-gating
 cell (sky130_fd_sc_hd__dlclkp_1 behind a nor2b for reset). `make
 test-strobe-gate` runs the kit cells' functional models and the behavioural
