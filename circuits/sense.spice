@@ -13,7 +13,7 @@ XEN bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * REPLICA OF THE DIVIDER OUTPUT
 * The matched cap returns through the same two resistors as vdh, so a strobe
-* kick settles with the same 25 kOhm and poly stray on both held nodes. Both
+* kick settles with the same 10 kOhm and poly stray on both held nodes. Both
 * go to vss, the AC ground that vout also is. Returning them to vref instead
 * left vref's 10 kOhm in series and put 26 mV between the kicked nodes.
 XRRT replica vss vss sky130_fd_pr__res_high_po_0p35 l=19.2 $ copy of XRT
@@ -31,7 +31,7 @@ XCM3 replica matched sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of XCM
 XCM4 replica matched sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of XCM
 
 * RESET TO VREF
-XSH held sample vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 kOhm at 0.3 V, small next to 25 kOhm
+XSH held sample vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 kOhm at 0.3 V, small next to 10 kOhm
 XSM matched sample vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XSH
 
 * IDLE HOLD
