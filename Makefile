@@ -210,14 +210,17 @@ test-reset:
 		cat $(RESET_DIR)/reset.log; \
 		test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' $(RESET_DIR)/reset.log
 
-# One run at the model parameters of each corner, each printing its own count.
+# One run at the model parameters of each corner, each printing its own count. Plusargs in
+# LOGIC_BENCH_FLAGS reach every corner, for example +tail_mv=10 +tail_ns=800 for the VOUT tail.
+LOGIC_BENCH_FLAGS ?=
+
 logic-bench:
 	mkdir -p $(LOGIC_BENCH_DIR)
 	$(IVERILOG) -g2012 -o $(LOGIC_BENCH_DIR)/harvest_cal_bench $(LOGIC_RTL) $(MODEL_SOURCE) \
 		tests/logic/harvest_cal_bench.sv
 	for corner in $(LOGIC_CORNERS); do \
 		$(VVP) -n $(LOGIC_BENCH_DIR)/harvest_cal_bench +corner=$$corner \
-			+model_params=$(MODEL_PARAMS_DIR)/$$corner.params > $(LOGIC_BENCH_DIR)/$$corner.log 2>&1; \
+			+model_params=$(MODEL_PARAMS_DIR)/$$corner.params $(LOGIC_BENCH_FLAGS) > $(LOGIC_BENCH_DIR)/$$corner.log 2>&1; \
 		status=$$?; \
 		cat $(LOGIC_BENCH_DIR)/$$corner.log; \
 		test $$status -eq 0 && grep -q '^failures = [0-9]' $(LOGIC_BENCH_DIR)/$$corner.log || exit 1; \

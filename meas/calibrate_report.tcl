@@ -58,6 +58,7 @@ proc harvest_report::figures {folder pin_dbm rload vdd} {
         set vout [mean $times [column $window v_out] $start $stop]
         dict set result vout_v $vout
         dict set result pce_pct [pce_pct $vout $rload $pin]
+        dict set result vout_drift_pct [drift_pct $times [column $window v_out] $start $stop]
 
         set current [lmap emf [column $window v_emf] port [column $window v_in] {
             expr {($emf - $port) / $source_ohm}
@@ -103,6 +104,25 @@ proc harvest_report::figures {folder pin_dbm rload vdd} {
         dict set result settle_nfet_ns [expr {1e9 * [settle_time $mean_times $means $step_at 0.04]}]
     }
     return $result
+}
+
+# Change of the least-squares line through values over start to stop, in
+# percent of their mean. Over whole RF cycles the ripple adds well under
+# 0.01% to a 200 ns window.
+proc harvest_report::drift_pct {times values start stop} {
+    set span [expr {$stop - $start}]
+    set middle [expr {($start + $stop) / 2.0}]
+    set level [mean $times $values $start $stop]
+    if {$level <= 0} {
+        error "mean over the window is $level, not positive"
+    }
+    set moment [integrate $times $values $start $stop [list [namespace current]::offset_time $middle]]
+    set slope [expr {12.0 * $moment / pow($span, 3)}]
+    return [expr {100.0 * $slope * $span / $level}]
+}
+
+proc harvest_report::offset_time {middle time} {
+    return [expr {$time - $middle}]
 }
 
 # A 0 or 1 that the deck wrote.

@@ -15,8 +15,12 @@ module harvest_cal (
   output logic       done
 );
 
-  localparam logic [2:0] START_CODE = 3'd3;
-  localparam logic [1:0] SETTLE_CHECKS = 2'd3;
+  // The best code at 6 dBm at every corner, first tried upward toward the optimum at 0 dBm slow_cold.
+  localparam logic [2:0] START_CODE = 3'd2;
+  localparam logic       START_UP = 1'b1;
+
+  // Two checks, because a third with its resample would take the worst lock to 53 cycles.
+  localparam logic [1:0] SETTLE_CHECKS = 2'd2;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -101,14 +105,19 @@ module harvest_cal (
       STROBE_SWAPPED: begin
         if (checking) begin
           checks_next = checks + 2'd1;
-          // The last check never resamples, to keep the lock bound.
-          if (keep && checks_next != SETTLE_CHECKS) begin
-            state_next  = SAMPLE;
-            target_next = code;
-          end else begin
+          if (!keep) begin
             checking_next = 1'b0;
             state_next    = STEP;
             code_next     = neighbour(code, up);
+          end else if (checks_next != SETTLE_CHECKS) begin
+            state_next  = SAMPLE;
+            target_next = code;
+          end else begin
+            // Still rising on the last check, so resample: the first trial would otherwise read
+            // the whole rise since the older sample as "better".
+            checking_next = 1'b0;
+            state_next    = SAMPLE;
+            target_next   = neighbour(code, up);
           end
         end else if (keep) begin
           kept_next  = code;
@@ -145,7 +154,7 @@ module harvest_cal (
       code_next     = START_CODE;
       kept_next     = START_CODE;
       target_next   = START_CODE;
-      up_next       = 1'b1;
+      up_next       = START_UP;
       fresh_next    = 1'b1;
       reversed_next = 1'b0;
       retry_next    = 1'b0;
@@ -161,7 +170,7 @@ module harvest_cal (
       code          <= START_CODE;
       kept          <= START_CODE;
       target        <= START_CODE;
-      up            <= 1'b1;
+      up            <= START_UP;
       fresh         <= 1'b1;
       reversed      <= 1'b0;
       retry         <= 1'b0;

@@ -4,6 +4,7 @@
 module harvest_cal_bench;
 
   localparam int  LOCK_LIMIT = 50;     // cycles from the start edge to done
+  localparam int  LOCK_TARGET = 30;    // settled, on each corner's own order at 0, 6 and 10 dBm into 250 ohm
   localparam int  TIMEOUT = 200;
   localparam real PCE_MARGIN = 0.02;   // locked code against the best forced code
 
@@ -32,6 +33,7 @@ module harvest_cal_bench;
   localparam int LOW_250 = 1;
   localparam int LOW_450 = 2;
   localparam int MAIN = 5;
+  localparam int HIGH_250 = 9;
   localparam int HIGH_450 = 10;
 
   // SENSE BLOCK
@@ -53,6 +55,15 @@ module harvest_cal_bench;
   // decaying with a 0.5 us time constant. The deficit is the same share of VOUT at every power.
   localparam real RISE_SHARE = 0.25;
   localparam real RISE_TAU = 500.0;         // ns
+
+  // VOUT TAIL
+  // The slow bias node at 0 dBm slow_cold leaves VOUT short of its settled value at the start edge
+  // and settles with one time constant. The circuit fix will shrink the tail, so the values can
+  // also be given as +tail_mv=MV (of VOUT, half of it on VOUT/2) and +tail_ns=NS.
+  real tail_vout = 28e-3;                   // V
+  real tail_tau = 1300.0;                   // ns
+
+  typedef enum {SETTLED, RISING, TAIL} start_t;
 
   // DUT AND MODEL
   logic       clk = 1'b0;
@@ -125,7 +136,7 @@ module harvest_cal_bench;
 
   // RF AND SENSE
   real     offset = 0.0;
-  bit      rising = 0;
+  start_t  start_kind = SETTLED;
   realtime rise_from = 0.0;
   real     vout_node = 0.0;
   real     vdh = 0.0;
@@ -138,7 +149,11 @@ module harvest_cal_bench;
     code = sel_code();
     if (code < 0) return 0.0;
     level = settled_vout[point][code];
-    if (rising) level = level * (1.0 - RISE_SHARE * $exp(-($realtime - rise_from) / RISE_TAU));
+    case (start_kind)
+      RISING:  level = level * (1.0 - RISE_SHARE * $exp(-($realtime - rise_from) / RISE_TAU));
+      TAIL:    level = level - tail_vout * $exp(-($realtime - rise_from) / tail_tau);
+      default: ;
+    endcase
     return level;
   endfunction
 
@@ -253,14 +268,14 @@ module harvest_cal_bench;
   endtask
 
   // Judges a finished search against the best forced code at the present point.
-  task automatic judge(input int cycles, input bit locked);
+  task automatic judge(input int cycles, input bit locked, input int limit = LOCK_LIMIT);
     int  code, best;
     real shortfall;
     best = best_code(point);
     code = sel_code();
     cases++;
     check(locked, "no lock");
-    check(cycles <= LOCK_LIMIT, $sformatf("lock took %0d cycles", cycles));
+    check(cycles <= limit, $sformatf("lock took %0d cycles against %0d", cycles, limit));
     check(code >= 0, $sformatf("select %b after lock", sel));
     if (code < 0) code = 0;
     shortfall = 100.0 * (settled_pce[point][best] - settled_pce[point][code]);
@@ -270,8 +285,8 @@ module harvest_cal_bench;
              100.0 * settled_pce[point][code], best, 100.0 * settled_pce[point][best], cycles);
   endtask
 
-  task automatic search(input int at, input real offset_in_sigma, input bit rising_start,
-                        input string label);
+  task automatic search(input int at, input real offset_in_sigma, input start_t kind, input string label,
+                        input int limit = LOCK_LIMIT);
     int cycles;
     bit locked;
     go_to(at);
@@ -281,12 +296,18 @@ module harvest_cal_bench;
     reset_logic();
     settle(10);
     start_edge();
-    rising = rising_start;
-    if (rising) vout_node = vout_target();
+    start_kind = kind;
+    if (kind != SETTLED) vout_node = vout_target();
     wait_done(cycles, locked);
-    judge(cycles, locked);
-    rising = 0;
+    judge(cycles, locked, limit);
+    start_kind = SETTLED;
   endtask
+
+  // Settled searches without offset, on each corner's own order at the points of the measured optima.
+  function automatic int lock_limit(input int at, input real offset_in_sigma);
+    if (offset_in_sigma == 0.0 && (at == LOW_250 || at == MAIN || at == HIGH_250)) return LOCK_TARGET;
+    return LOCK_LIMIT;
+  endfunction
 
   // FORCE IN EVERY STATE
   // Force is raised for one cycle in each state of a search and after the lock. The select must
@@ -353,7 +374,10 @@ module harvest_cal_bench;
     if (!$value$plusargs("corner=%s", corner)) $fatal(1, "no +corner=NAME");
     sigma = offset_sigma(corner);
     if (sigma <= 0.0) $fatal(1, "no offset sigma for corner %s", corner);
-    $display("corner %s, offset sigma %.2f mV", corner, 1e3 * sigma);
+    if ($value$plusargs("tail_mv=%f", tail_vout)) tail_vout = 1e-3 * tail_vout;
+    void'($value$plusargs("tail_ns=%f", tail_tau));
+    $display("corner %s, offset sigma %.2f mV, VOUT tail %.1f mV over %.0f ns", corner, 1e3 * sigma,
+             1e3 * tail_vout, tail_tau);
 
     reset_logic();
     settle(4);
@@ -368,12 +392,15 @@ module harvest_cal_bench;
 
     for (int at = 0; at < POINTS; at++)
       for (int k = 0; k < OFFSETS; k++)
-        search(at, offset_steps[k], 1'b0, "search");
+        search(at, offset_steps[k], SETTLED, "search", lock_limit(at, offset_steps[k]));
 
     for (int k = 0; k < OFFSETS; k += 2) begin
-      search(LOW_250, offset_steps[k], 1'b1, "rising start");
-      search(MAIN, offset_steps[k], 1'b1, "rising start");
+      search(LOW_250, offset_steps[k], RISING, "rising start");
+      search(MAIN, offset_steps[k], RISING, "rising start");
     end
+
+    for (int k = 0; k < OFFSETS; k++)
+      search(LOW_250, offset_steps[k], TAIL, "VOUT tail");
 
     force_in_every_state(MAIN);
     second_start(MAIN, LOW_450);

@@ -11,7 +11,7 @@ set omega [expr {2 * $pi * 2.4e9}]
 # 12.5 ns (4% in 80.5 and 40.2 ns).
 proc write_run {folder args} {
     global pi omega
-    array set option {search 1 staircase 1 sel 3 codes {0.50 0.60 0.65 0.70 0.72 0.69 0.60 0.50} stress {} drop {}}
+    array set option {search 1 staircase 1 ramp 0 sel 3 codes {0.50 0.60 0.65 0.70 0.72 0.69 0.60 0.50} stress {} drop {}}
     array set option $args
     file mkdir $folder
 
@@ -53,7 +53,8 @@ proc write_run {folder args} {
             set port [expr {$emf * 100.0 / 150.0}]
             set branch [expr {0.01 * cos($phase)}]
             set gate [expr {0.45 + 0.5 * cos($phase - 206 * $pi / 180)}]
-            puts $channel "$time $port $emf 0.7 $branch $gate"
+            set vout [expr {0.7 + $option(ramp) * ($time - 4.21e-6) + 0.01 * cos(2 * $phase)}]
+            puts $channel "$time $port $emf $vout $branch $gate"
         }
         close $channel
     }
@@ -236,5 +237,43 @@ test report-15 {a device without its gate-drain peak fails} -setup {
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -result {no scalar vgd_ma1 was written}
+
+# 0.7 V rising 3.5 kV/s over the 20 ns window is 0.01%, with 10 mV of ripple
+# at twice the RF frequency.
+test report-16 {drift of a rising output over the window} -setup {
+    write_run $folder ramp 3.5e3
+} -body {
+    set figures [harvest_report::figures $folder 6 250 1.8]
+    list [near [dict get $figures vout_drift_pct] 0.01 0.001] [near [dict get $figures vout_v] 0.7 1e-4]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test report-17 {a falling output gives a negative drift} -setup {
+    write_run $folder ramp -7e3
+} -body {
+    near [dict get [harvest_report::figures $folder 6 250 1.8] vout_drift_pct] -0.02 0.001
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
+test report-18 {a settled output with ripple reads no drift} -setup {
+    write_run $folder
+} -body {
+    near [dict get [harvest_report::figures $folder 6 250 1.8] vout_drift_pct] 0 2e-4
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
+test report-19 {a garbled window file fails} -setup {
+    write_run $folder
+    set channel [open [file join $folder window.dat] a]
+    puts $channel "4.3e-06 1.0 1.0 x 0.0 0.5"
+    close $channel
+} -body {
+    harvest_report::figures $folder 6 250 1.8
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*not a number: x}
 
 cleanupTests
