@@ -115,6 +115,29 @@ switching:
 step-study: cosim
 	$(TCLSH) scripts/step_study.tcl
 
+# Forced-code staircase on the whole core at the three corners: the calibrate
+# deck with the search skipped, each code held FORCED_T_CODE from FORCED_T_START.
+# FORCED_OPTIONS adds an .options line, for tolerance studies judged per code.
+FORCED_DBM ?= 0,6,10
+FORCED_LOAD ?= 250
+FORCED_T_CODE ?= 250n
+FORCED_T_START ?= 520n
+FORCED_OPTIONS ?=
+FORCED_OUT ?= build/forced/run
+
+.PHONY: forced-codes
+forced-codes: cosim
+	mkdir -p build/forced
+	sed -e 's/^\.param search=.*/.param search=0/' -e 's/^\.param staircase=.*/.param staircase=1/' \
+		-e '/^\.param t_code=/d' -e '/^\.param t_start=/d' \
+		-e '$(if $(FORCED_OPTIONS),s/^\.tran /.options $(FORCED_OPTIONS)\n.tran /,)' \
+		benches/calibrate.sp > build/forced/forced.sp
+	printf 'include = "signoff/harvest.toml"\n\n[[bench]]\nname = "forced"\ndeck = "build/forced/forced.sp"\npost = "tclsh meas/calibrate_report.tcl"\nminutes = 40\n' \
+		> build/forced/forced.toml
+	signoff sim build/forced/forced.toml forced --corner typical,slow_cold,fast_hot -j 2 \
+		--at pin_dbm=$(FORCED_DBM) --at rload=$(FORCED_LOAD) --at t_code=$(FORCED_T_CODE) \
+		--at t_start=$(FORCED_T_START) --out $(FORCED_OUT)
+
 # reltol and trtol against PCE, whole core at code 3, typical.
 .PHONY: tolerance-study
 tolerance-study: cosim

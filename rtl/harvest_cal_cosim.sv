@@ -24,10 +24,10 @@ module harvest_cal_cosim (
   );
 
   // The compiled model sees no reset edge when rst_n is already low at its first evaluation, so the
-  // registers keep their zero start values until the first clock edge. Show the reset code meanwhile.
+  // registers keep their zero start values until the first clock edge. Show the reset code (2) meanwhile.
   logic [7:0] sel_shown;
 
-  assign sel_shown = din[1] || din[4] ? sel : 8'b0000_1000;
+  assign sel_shown = din[1] || din[4] ? sel : 8'b0000_0100;
 
   // Each output passes one kit inverter on VDDC, which restores the polarity.
   assign dout = ~{done, busy, strobe, swap, sample, en, sel_shown};

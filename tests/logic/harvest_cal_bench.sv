@@ -22,12 +22,15 @@ module harvest_cal_bench;
   endfunction
 
   // OPERATING POINTS
-  // Every load at 0, 6 and 10 dBm, and 250 ohm between. The model takes most of the run time.
-  localparam int POINTS = 11;
+  // Every load at 0, 6 and 10 dBm, and 250 ohm between, from the model, which takes most of the run
+  // time. The last three points are the transistors' own PCE at 0, 6 and 10 dBm into 250 ohm.
+  localparam int MODEL_POINTS = 11;
+  localparam int POINTS = 14;
   localparam int OFFSETS = 5;
 
-  real point_power [POINTS] = '{0.0, 0.0, 0.0, 3.0, 6.0, 6.0, 6.0, 8.0, 10.0, 10.0, 10.0};  // dBm
-  real point_load [POINTS] = '{100.0, 250.0, 450.0, 250.0, 100.0, 250.0, 450.0, 250.0, 100.0, 250.0, 450.0};
+  real point_power [POINTS] = '{0.0, 0.0, 0.0, 3.0, 6.0, 6.0, 6.0, 8.0, 10.0, 10.0, 10.0, 0.0, 6.0, 10.0};  // dBm
+  real point_load [POINTS] = '{100.0, 250.0, 450.0, 250.0, 100.0, 250.0, 450.0, 250.0, 100.0, 250.0, 450.0,
+                               250.0, 250.0, 250.0};
   real offset_steps [OFFSETS] = '{-3.0, -1.5, 0.0, 1.5, 3.0};  // in sigma
 
   localparam int LOW_250 = 1;
@@ -35,6 +38,30 @@ module harvest_cal_bench;
   localparam int MAIN = 5;
   localparam int HIGH_250 = 9;
   localparam int HIGH_450 = 10;
+  localparam int MEASURED = 11;
+
+  // MEASURED ORDERS
+  // PCE (%) at codes 0 to 7 on the whole extracted core, each code forced in turn for 250 ns from
+  // 520 ns (make forced-codes), at 0, 6 and 10 dBm into 250 ohm. Rows are typical, slow_cold and
+  // fast_hot. At 0 dBm slow_cold the codes were read on the bias tail, before it was mended.
+  real measured_table [3][3][8] = '{
+    '{'{37.19, 38.29, 38.68, 38.62, 37.87, 36.38, 34.01, 30.12},
+      '{58.72, 59.17, 59.40, 59.37, 59.03, 58.35, 57.17, 55.30},
+      '{64.56, 64.52, 64.45, 64.35, 64.18, 63.92, 63.52, 62.82}},  // typical
+    '{'{19.71, 21.57, 22.73, 23.54, 24.00, 23.93, 23.24, 21.72},
+      '{58.23, 58.83, 59.12, 59.09, 58.81, 58.12, 56.95, 55.11},
+      '{64.75, 64.91, 65.02, 65.05, 64.95, 64.68, 64.20, 63.37}},  // slow_cold
+    '{'{40.01, 40.86, 41.15, 40.79, 39.61, 37.48, 34.11, 28.96},
+      '{56.99, 57.36, 57.52, 57.39, 56.92, 56.06, 54.67, 52.51},
+      '{61.70, 61.58, 61.45, 61.28, 61.06, 60.80, 60.40, 59.76}}  // fast_hot
+  };
+
+  function automatic real measured_pce(input string corner, input int power, input int code);
+    int index;
+    index = corner == "typical" ? 0 : corner == "slow_cold" ? 1 : corner == "fast_hot" ? 2 : -1;
+    if (index < 0) return -1.0;
+    return measured_table[index][power][code];
+  endfunction
 
   // SENSE BLOCK
   // Values of the sense block's netlist, with the strays of its extraction.
@@ -305,7 +332,8 @@ module harvest_cal_bench;
 
   // Settled searches without offset, on each corner's own order at the points of the measured optima.
   function automatic int lock_limit(input int at, input real offset_in_sigma);
-    if (offset_in_sigma == 0.0 && (at == LOW_250 || at == MAIN || at == HIGH_250)) return LOCK_TARGET;
+    if (offset_in_sigma == 0.0 && (at == LOW_250 || at == MAIN || at == HIGH_250 || at >= MEASURED))
+      return LOCK_TARGET;
     return LOCK_LIMIT;
   endfunction
 
@@ -381,7 +409,14 @@ module harvest_cal_bench;
 
     reset_logic();
     settle(4);
-    for (int at = 0; at < POINTS; at++) staircase(at);
+    for (int at = 0; at < MODEL_POINTS; at++) staircase(at);
+    for (int at = MEASURED; at < POINTS; at++)
+      for (int k = 0; k < 8; k++) begin
+        settled_pce[at][k] = 1e-2 * measured_pce(corner, at - MEASURED, k);
+        settled_vout[at][k] = $sqrt(settled_pce[at][k] * 1e-3 * 10.0 ** (point_power[at] / 10.0) * point_load[at]);
+        case_name = $sformatf("measured order at %0.0f dBm", point_power[at]);
+        check(settled_pce[at][k] > 0.0, $sformatf("measured PCE at code %0d", k));
+      end
     for (int at = 0; at < POINTS; at++) begin
       string row;
       row = "";
