@@ -51,12 +51,13 @@ save vdh vout cmp strobe vddc_comp
 * BISECTION
 * A high cmp says held above matched. For the first decision the step was
 * then above the trip point, for the second (inputs exchanged) below it.
+* Nine halvings of 48 mV of vout leave a bin of 47 uV on vdh.
 let low1 = -24m
 let high1 = 24m
 let low2 = -24m
 let high2 = 24m
 let step = 0
-while step < 11
+while step < 9
   let middle1 = (low1 + high1)/2
   let middle2 = (low2 + high2)/2
   alterparam dvo1 = $&middle1

@@ -21,6 +21,14 @@ XCT charge vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 392 fF, so the drawn latch
 XPC charge strobe vddc vddc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the reservoir in a few ns
 XPT tail strobeb charge vddc sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the rise of the tail, drawn 1/0.5 took 21 ns at slow_cold and 1/0.25 gave over 2.5 mV of sigma at fast_hot
 
+* TAIL KEEPER
+* XKT holds the tail where the pair passes its current, so every strobe
+* starts from the same tail. Left floating, the tail leaked away through the
+* pair to 0.55 V after a long precharge but only to 0.8 V in the 50 ns
+* between the two strobes of a trial, so the two decisions had different
+* offsets and the swap did not cancel them, most at fast_hot.
+XKT tail strobe charge vddc sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.1 uA at typical, only while strobe is low
+
 * INPUT PAIR
 XM1 x1 inp tail vddc sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 120 um2, about 1.2 mV of the sigma at fast_hot
 XM2 x2 inm tail vddc sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XM1

@@ -16,8 +16,13 @@ XEN bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * kick settles with the same 10 kOhm and poly stray on both held nodes. Both
 * go to vss, the AC ground that vout also is. Returning them to vref instead
 * left vref's 10 kOhm in series and put 26 mV between the kicked nodes.
+* XREN copies the enable switch into the lower leg. The strobe lifts both
+* held nodes by about 0.15 V, and with XEN's 0.5 kOhm in vdh's lower leg
+* alone held fell back more slowly than matched, 0.65 mV toward "better" at
+* fast_hot that the swap does not cancel.
 XRRT replica vss vss sky130_fd_pr__res_high_po_0p35 l=19.2 $ copy of XRT
-XRRB replica vss vss sky130_fd_pr__res_high_po_0p35 l=19.2 $ copy of XRB
+XRRB replica replica_bottom vss sky130_fd_pr__res_high_po_0p35 l=19.2 $ copy of XRB
+XREN replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XEN, no DC current
 
 * HOLD CAPS
 * Four 16 um units a side, drawn as one common-centroid array

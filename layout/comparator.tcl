@@ -17,6 +17,7 @@ array set size {
     XR4  {nfet_01v8 1 1}
     XPC  {pfet_01v8 1 0.15}
     XPT  {pfet_01v8 1 0.4}
+    XKT  {pfet_01v8 0.42 10}
     XIP  {pfet_01v8 1 0.15}
     XIN  {nfet_01v8 0.5 0.15}
     XRP  {pfet_01v8 1 0.15}
@@ -39,14 +40,15 @@ set mim_side 14     ;# XCT
 # outer strip and gate. The PMOS row is turned through 180 degrees so that its
 # gates face the NMOS gates across the channel. Slots share their centres
 # between the rows, so XP3 stands over XN3 and a net that both reach at one
-# place crosses the channel straight. The strobe inverter stands at the end,
-# away from the latch nodes.
+# place crosses the channel straight. The strobe inverter and the tail keeper
+# stand at the end, away from the latch nodes.
 set pmos_row {
     XP3  {o1 x1 o2}             XP4  {o2 x2 o1}
     XS1P {vddc s1 o1}           XS3P {vddc s2 o2}
     XS2P {cmp s1 cmpb}          XS4P {cmpb s2 cmp}
     XPC  {charge vddc strobe}   XPT  {charge tail strobeb}
     XRP  {vddc resetb strobe}   XIP  {vddc strobeb strobe}
+    XKT  {charge tail strobe}   -    {}
 }
 set nmos_row {
     XN3  {o1 vss o2}            XN4  {o2 vss o1}

@@ -81,14 +81,18 @@ hwire m2 -31.5 56.6 $y_held 0.2
 hwire m2 -31.5 57.02 $y_matched 0.2
 
 # Metal5 top-plate tracks. vdh takes the inner track of row 0 and the outer
-# of row 1, replica the other two, each pair joined at its own end.
+# of row 1, replica the other two, each pair joined at its own end. vdh's
+# outer track runs on to the far column, as long as replica's, because the
+# strobe lifts both held nodes together and each fF that one top plate has
+# to vss beyond the other leaves about 0.3 mV of offset that the swap does
+# not cancel.
 set y_vdh_upper 7.4
 set y_vdh_lower -15.4
 set y_rep_upper 15.4
 set y_rep_lower -7.4
 set x_res -49.5
 hwire m5 -41.5 28.5 $y_vdh_upper 0.8
-hwire m5 [expr {$x_res - 0.83}] 9.5 $y_vdh_lower 0.8
+hwire m5 [expr {$x_res - 0.83}] 41.5 $y_vdh_lower 0.8
 vwire m5 -41.5 $y_vdh_lower $y_vdh_upper 0.8
 hwire m5 [expr {$x_res + 0.83}] 41.5 $y_rep_upper 0.8
 hwire m5 -28.5 41.5 $y_rep_lower 0.8
@@ -129,17 +133,19 @@ rect m3 -$x_band -$y_band [expr {2.2 - $x_ring}] $y_band
 # DIVIDER AND REPLICA
 # One generator call of six segments: a dummy, XRT, XRB, XRRB, XRRT and a
 # dummy. Heads sit 1 um beyond the body and the guard ring's metal1 runs
-# along its lower side.
+# along its lower side. The replica half is the divider turned by a half
+# turn about the centre of the string, XRRT's foot on vss standing for XRT's
+# head on vout.
 proc rx {i} {global x_res; expr {$x_res + 0.83*($i - 2.5)}}
 set res_l 19.2
 set y_head [expr {$res_l/2 + 1.0}]
 set y_guard [expr {-$res_l/2 - 2.645}]
 place string res_high_po_0p35 [list l $res_l nx 6 viagb 100] $x_res 0
 foreach i {0 5} {vwire m1 [rx $i] $y_head $y_guard 0.15}
-foreach {i j y} [list 1 2 -$y_head 3 4 -$y_head 3 4 $y_head] {
+vwire m1 [rx 4] -$y_head $y_guard 0.15
+foreach {i j y} [list 1 2 -$y_head 3 4 $y_head] {
     rect m1 [expr {[rx $i] - 0.295}] [expr {$y - 0.3}] [expr {[rx $j] + 0.295}] [expr {$y + 0.3}]
 }
-vwire m1 [expr {$x_res + 0.83}] -$y_head $y_guard 0.15
 
 # vdh and replica climb to metal5 from the joined heads
 foreach {x y y_track} [list [expr {$x_res - 0.83}] -$y_head $y_vdh_lower [expr {$x_res + 0.83}] $y_head $y_rep_upper] {
@@ -283,6 +289,24 @@ via1 [get XEN ring] 17.5
 hwire m2 [get XEN ring] $x_west 17.5
 via2 $x_west 17.5
 
+# XREN below the string, the image of XEN under the same half turn. Its
+# drain crosses the guard ring's metal1 on metal2, and en arrives along the
+# lower edge of the array.
+mos XREN nfet_01v8 2 [expr {[rx 3] + 0.22}] -17.5 -1 -1
+source_to_ring XREN
+set y_cross [expr {$y_guard - 1.15}]
+vwire m1 [get XREN b] [get XREN end] $y_cross 0.115
+via1 [get XREN b] $y_cross
+vwire m2 [get XREN b] $y_cross -$y_head
+via1 [get XREN b] -$y_head
+gate_to XREN -$y_en
+hwire m2 [get XREN x] [dict get $x_inv en] -$y_en
+via2 [dict get $x_inv en] -$y_en
+vwire m3 [dict get $x_inv en] -4.4 -$y_en
+via1 [get XREN ring] -17.5
+hwire m2 [get XREN ring] $x_west -17.5
+via2 $x_west -17.5
+
 # SUPPLIES
 # Both switch rows and the inverter NMOS reach the dummy ring on metal2
 set x_east [expr {$x_band - 0.86}]
@@ -306,6 +330,7 @@ pin vss m3 0 [expr {-$y_ring - 1}]
 tag held m2 46.5 $y_held
 tag matched m2 46.5 $y_matched
 tag bottom m1 [get XEN b] 15.0
+tag replica_bottom m1 [get XREN b] -15.0
 tag replica m5 0 $y_rep_upper
 tag enb m3 [dict get $x_link enb] 0
 tag swapb m3 [dict get $x_link swapb] 0
