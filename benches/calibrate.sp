@@ -10,14 +10,16 @@ calibrate: whole core with the calibration logic, RF power-up, search, window an
 * done. Runs without the forced-code staircase end right after the window.
 * At 6 dBm into 250 ohm the staircase (8 x t_code) follows 20 ns after the
 * window, and t_stair is only its latest start. The stress run at 10 dBm into
-* 450 ohm skips the search and forces the codes from t_start on.
+* 450 ohm skips the search and forces the codes from t_start on. Its codes
+* hold 120 ns, because every peak stayed within 1.2 mV of 250 ns holds at
+* each corner, while the staircase's PCE at 150 ns moved by 0.3 point.
 * Control edges stay off the 50 ns clock grid, and the code bits change 2 ns
 * apart. Two source corners a rounding error apart stall ngspice's time step.
 .param frequency=2.4e9
 .param t_start=520n
-.param t_code=250n
 .param t_after=300n
 .param search={((pin_dbm == 10) && (rload == 450)) ? 0 : 1}
+.param t_code={search ? 250n : 120n}
 .param staircase={((pin_dbm == 6) && (rload == 250)) || (search == 0) ? 1 : 0}
 .param t_stair={search ? 5.93u : t_start}
 .param t_stop={t_stair + staircase * 8 * t_code}
