@@ -47,6 +47,27 @@ Calibration logic
 - OpenSTA infers no clock-gating check on the nor2b that rst_n drives ahead
   of the dlclkp. This is safe because the latch holds the cleared enable
   whenever reset is released.
+- From code 3 with the first trial upward, a lock at code 0 (the 10 dBm
+  optimum at typical and fast_hot) took 28 cycles with no settle check and
+  33 with one, and the shared offset of the sense path (see Sense and
+  comparator) ran every settle check to its limit, so the locks took 27 to
+  50 cycles. The search now starts at code 2, the best code at 6 dBm at
+  every corner, with the first trial upward toward the 0 dBm optimum at
+  slow_cold (code 4). On the transistors' own PCE orders (forced-code runs,
+  ``make forced-codes``) the settled searches take 21 to 28 cycles, and the
+  logic bench checks them against 30.
+- The last settle check never resampled, so a check that ran out while VOUT
+  still rose left the first trial a reference 8.5 to 9.5 cycles old. The
+  last check now resamples when it still reads a rise. With that resample,
+  three checks would take the worst outcome sequence to 53 cycles, so there
+  are two (47 cycles). One check was tried: the start during a 24 mV rise a
+  trial then locked 4 points below the best code in the logic test, so two
+  were kept.
+- From code 2 the steepest profiles of the logic test that peak above
+  code 6 leave codes 2 to 4 on the test's 5% floor, where the climb sees no
+  slope and locks at once (19 runs). The best code lies within codes 1 to 6
+  at every corner (tracking bench), so the check holds profiles that peak at
+  codes 0 to 6, and the others are printed as a listed miss.
 
 Bridge and bias generator
 -------------------------
@@ -215,6 +236,38 @@ Sense and comparator
   conducting near 0.3 V common mode at slow_cold). Halving it needs four
   times the area and so four times the input capacitance, with hold caps and
   a divider that grow with it.
+- The offset that both swap states share leaned toward "better": -0.42,
+  -0.07 and -0.94 mV at typical, slow_cold and fast_hot with the kit's
+  mismatch off, and a mean of -0.34, -0.09 and -0.77 mV over 30 samples.
+  Each strobe lifts both held nodes by about 0.15 V, most at fast_hot, and
+  anything that lets held fall back more slowly than matched reads as
+  "better" in both swap states. Three causes were found and mended, one an
+  attempt:
+
+  1. The 0.5 kOhm en switch sat in vdh's lower leg alone (-0.70 mV at
+     fast_hot on the schematic, -0.06 mV with it shorted). A copy of it now
+     sits in the replica's lower leg. Alone this left -0.27, +0.05 and
+     -0.48 mV with mismatch off.
+  2. In the extraction replica's metal5 track was 30 um longer than vdh's,
+     19.4 against 16.9 fF to vss, about 0.3 mV a femtofarad. vdh's track now
+     runs to the same length (18.75 and 18.74 fF). With 1 this gave +0.30,
+     +0.11 and +0.43 mV.
+  3. Between strobes the comparator tail floated and leaked through the lvt
+     pair, to 0.37 V before the first strobe and 0.67 V before the second at
+     fast_hot, so the two decisions ran at different tails and the pair's
+     wiring asymmetry gave them different offsets (+0.44 mV at fast_hot).
+     The leakage grows with the fast corner and temperature. A 0.42/10 um
+     keeper now holds the tail at the reservoir while strobe is low (1.1 to
+     1.7 uA then). With 1 and 2, the mean of offset_common over 30 samples
+     is +0.001, -0.044 and -0.007 mV, spread 0.29, 0.17 and 0.43 mV, offset
+     sigma 1.43, 1.24 and 1.62 mV (offset bench, extracted, CI seed).
+
+  With mismatch off a single run still reads -0.21, -0.17 and -0.07 mV. The
+  swapped decision keeps a memory of the first one (-0.12 mV after
+  "better", +0.08 mV after "worse" at typical), and with no mismatch the
+  second bisection can follow the first, so that single figure swings by
+  0.2 mV with 0.1 fF on one comparator node. The mean of 30 samples is the
+  figure held to +/-0.1 mV.
 - Open: the pair presents about 0.67 pF, a third of the hold cap where the
   budget asks for a tenth. A swap in reset shares 1.0 to 1.1 mV of a 7 mV
   difference (kick bench, share_diff_mv), and the logic bench models it.
@@ -246,6 +299,31 @@ Bias generator against power
   pull-down and settles in about 1 us. Runs of 500 ns read 19.9% where
   1.2 us runs read 23.6%. The tracking bench holds code 0 for 1.2 us at
   0 dBm before the codes are stepped.
+- Open: at 0 dBm slow_cold VOUT settles with a time constant of about
+  1.3 us (214, 229, 241, 252, 263, 267 and 269 mV at 0.5, 1, 1.5, 2, 3, 4 and
+  6 us, code 4, bridge, biasgen and DAC extracted), so the search runs on a
+  ramp. The slow node is the negative supply, with vbp behind it: the pump
+  must take about 3.4 pF (the PMOS gate feeds and XCNG) to -0.23 V, its
+  rectifier conducts 0.2 uA on average at 0 dBm, and near the end the node
+  settles against XMN in weak inversion (about 3.4 pF x 36 mV / 100 nA).
+  vbn's own RC (about 40 kOhm and 5 pF) settles by about 1 us and sets the
+  drift at 0 dBm at typical and fast_hot. Three attempts failed:
+
+  1. A wider pump (clamps 16 um, rectifiers 8 um, with and without larger
+     tap and boost caps) started twice as fast, but the drift from 1 us stayed
+     near 2% a 200 ns window, and PCE at 10 dBm fell by 1.4 to 2.2 points,
+     because XMN sheds the stronger pump's current at high power.
+  2. More boost swing (boost caps 11 and 14 um, gate clamps 4 and 5 um) left
+     the pump as slow (2.3% from 1 us), because the caps already pass 98% of
+     the swing.
+  3. A stronger limiter on top of 1 (XMN 16 um) made the negative supply
+     shallower and VOUT lower, and the drift from 1 us was 1.9%.
+
+  Settling within the power-up needs about ten times the pump current at
+  0 dBm with no more at 10 dBm, so a change of topology (a pump limited by
+  its swing rather than shunted by XMN, or a pre-bias of vbp at start-up),
+  which is not made. The drift row, the lock cycles at 0 dBm slow_cold and
+  the settled staircase stay listed in ``signoff/pending``.
 - With vbn flat, the NMOS gate-drain voltage at 10 dBm into 450 ohm reached
   2.06 to 2.14 V at code 0 with VDDC on and 2.46 V with VDDC off, because
   the drain rises to 1.7 V while the gate swings 0.9 V below vbn. The first

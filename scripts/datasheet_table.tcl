@@ -12,6 +12,8 @@ namespace eval harvest_datasheet {
         pce_10dbm        "PCE at the locked code, 10 dBm, 250 ohm"        "at least 20%"        least    "extracted core"
         cal_vs_best      "Best fixed code less calibrated PCE, 6 dBm"     "at most 2 points"    greatest "extracted core"
         function         "Cycles from start to done, 6 dBm"               "at most 50"          greatest "extracted core"
+        lock_cycles      "Cycles from start to done, 0, 6 and 10 dBm"     "at most 30 (project)" greatest "extracted core"
+        vout_drift       "Drift of VOUT over the PCE window, 0, 6 and 10 dBm (%)" "within 0.1% (project)" farthest "extracted core"
         stress_vgs       "Peak VGS, 10 dBm, 450 ohm, every code"          "at most 1.95 V"      greatest "extracted core"
         stress_vds       "Peak VDS, 10 dBm, 450 ohm, every code"          "at most 1.95 V"      greatest "extracted core"
         stress_vgd       "Peak VGD, 10 dBm, 450 ohm, every code"          "at most 1.95 V (project)" greatest "extracted core"
