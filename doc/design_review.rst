@@ -338,3 +338,82 @@ comparator.
        the extractions.
      - ``signoff/sense.toml``, ``signoff/comparator.toml``; the cells of
        ``signoff/harvest.toml``
+
+Fourth round
+------------
+
+With all five analog blocks drawn, a clean clone's CI was rerun with CPU
+accounting, every search record and PCE window of that run was read, and
+the offset bench was rerun with the kit's mismatch switched off. The lock
+time, the calibration sequence and the CPU budget were revised against the
+specification and those runs. Cases 38 and 40 stay open and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The offset that both swap states share leaned toward "better"
+       (-0.42, -0.07 and -0.94 mV with no mismatch), so every settle check
+       on a settled VOUT read a rise and ran to its limit, and the lock at
+       fast_hot took exactly 50 cycles.
+     - serious
+     - Three causes mended: the en switch copied into the replica's leg,
+       vdh's metal5 track matched to replica's, and a keeper that holds the
+       comparator tail between strobes. The mean over 30 samples is within
+       0.05 mV on CI's seed.
+     - row offset_common; seeds 2 and 3 in the failure notes;
+       ``signoff/pending`` (offset_common_mean)
+   * - 36
+     - CI cost 233.5 CPU-minutes, at least 117 minutes on 2 cores against
+       CI's cut at 120.
+     - serious
+     - Budget of 150 CPU-minutes; cost table from every run of CI.
+     - cost table in the README; ``signoff/pending`` (ci_cpu_budget)
+   * - 37
+     - From code 3 with the first trial upward a lock at code 0 takes 28
+       cycles with no settle check, so 30 cycles could not be reached.
+     - serious
+     - The search starts at code 2 upward. The logic bench checks the
+       transistors' PCE orders at every corner against 30 cycles, and the
+       logic test keeps 50 over every outcome sequence.
+     - project row lock_cycles; logic test; logic bench
+   * - 38
+     - At 0 dBm slow_cold VOUT settles with a time constant of about
+       1.3 us, so the search runs on a ramp and the last settle check left
+       the first trial a reference several cycles old.
+     - serious
+     - The last check resamples on a rise. The slow node is the pump's
+       negative supply, and three attempts with its sizes failed, so the
+       tail is open.
+     - project row vout_drift; ``signoff/pending`` (vout_drift,
+       lock_cycles, settled_staircase)
+   * - 39
+     - A mean budget of +/-0.3 mV for the shared offset was looser than the
+       settle check needs, against about 0.2 mV of sampled wander and
+       0.22 mV of carry-over.
+     - serious
+     - Mean within +/-0.1 mV and spread at most 0.5 mV, seeds 2 and 3
+       recorded.
+     - row offset_common; failure notes
+   * - 40
+     - 100 CPU-minutes did not add up: the calibrate runs alone need about
+       75 to 115 at the measured cost of a simulated microsecond.
+     - serious
+     - Each run budgeted as its simulated time times the cost of a
+       microsecond at its power; 100 stays the longer goal.
+     - cost table in the README
+   * - 41
+     - A tolerance study read through a search tests the search's path,
+       whose near-tie decisions flip with any small change.
+     - serious
+     - Tolerances and holds judged on forced-code runs with fixed windows
+       at each corner (``make forced-codes``). reltol 5e-3 moved PCE by up
+       to 5.7 points and was not adopted.
+     - failure notes (whole-circuit benches)

@@ -416,6 +416,46 @@ Whole-circuit benches
 - The calibrate report first stopped when no gate crossed its turn-on
   threshold in the window. At 0 dBm the PMOS drive never reaches 0.79 V, so
   that reading is now left out instead.
+- CI took 233.5 CPU-minutes on a clean clone of 1759a61, 150 of them in the
+  twelve calibrate runs, against a budget of 150 for the whole run. A run
+  costs its simulated time: 125, 170 to 190 and about 200 CPU-s a simulated
+  microsecond at 0, 6 and 10 dBm (whole core, forced codes, one thread).
+  The tolerance and the calibrate bench's holds were judged on forced-code
+  runs with fixed windows at the three corners (``make forced-codes``,
+  extracted core), never through a search, and the other benches on their
+  own decks. The forced-code runs were made before the shared offset was
+  mended and with the co-simulation showing code 3 until reset, which the
+  forced codes do not reach. CPU times below are of single-threaded runs
+  side by side on 8 cores.
+
+  1. reltol 5e-3 in place of 1e-3 took 2.1 to 2.6 times less CPU, but moved
+     PCE per code by up to 0.43, 0.60 and 0.83 points at 0, 6 and 10 dBm
+     at typical, up to 1.09 points at slow_cold 10 dBm, and by 5.7 points at
+     0 dBm slow_cold, where the bias tail settled differently (fast_hot was
+     not run). The gate is 0.1 point, so the decks keep ngspice's
+     tolerances.
+  2. The staircase at 6 dBm with codes held 150 ns in place of 250 ns read
+     codes 5 to 7 up to 0.31 point high at typical and slow_cold, because
+     the bias had not settled from the code before. The gate is 0.05 point,
+     so the staircase keeps 250 ns. The tracking bench's codes at 150 ns
+     moved by up to 3.8 mV, and its settling of 0.5 us in place of 1.2 us
+     moved code 0 at 0 dBm by up to 30 mV, so it keeps both.
+  3. The stress run at 10 dBm into 450 ohm with codes held 120 ns kept every
+     device's peak within 0.46, 1.16 and 0.22 mV of 250 ns holds (typical,
+     slow_cold, fast_hot), and now holds 120 ns. Starting its codes at 260 ns
+     in place of 520 ns moved peaks by up to 3.1 and 3.8 mV at typical and
+     slow_cold, so the power-up stays.
+  4. The startup runs at 10 dBm into 450 ohm gave every peak over the first
+     400 ns within 0.21 mV of the peak over 700 ns, with VOUT settled to
+     0.05 mV by 300 ns, so they end at 400 ns. The 0 dBm runs end at
+     520 ns, just after the row's 500 ns limit, so a late rise still fails.
+  5. The offset bench's bisection in 9 steps in place of 11 moved every trip
+     point of the 90 samples by at most 0.018 mV. A 0.25 ns time step halved
+     its CPU but moved 10 of the 90 swapped trip points by 0.06 to 0.31 mV,
+     because the second bisection follows the first decision, and was not
+     kept.
+  6. The power-up before the search was not shortened: at 0 dBm VOUT drifts
+     by 0.9% a 200 ns window at 0.5 us even at typical (vbn's own RC).
 
 Model
 -----

@@ -300,9 +300,10 @@ tables are in `doc/results/` and the plots in `doc/datasheet.rst`.
 
 The logic runs in ngspice through d_cosim around a Verilator model built from
 `rtl/harvest_cal.sv` by `make cosim`. The sequence is the one of the
-architecture plan: start at code 3, settle checks, two strobes a trial with
-the inputs swapped, a retry one code further after any split, and force with
-code_in as an override. sample is asserted with en and held through the
+architecture plan: start at code 2 (the best code at 6 dBm at every corner)
+with the first trial upward, two settle checks of which the last resamples
+while VOUT still rises, two strobes a trial with the inputs swapped, a retry
+one code further after any split, and force with code_in as an override. sample is asserted with en and held through the
 two-cycle wait, so the first sample of a search lasts three cycles. The strobe is gated to the low half of the clock by
 `rtl/harvest_strobe_gate.sv`, which the flow maps to the kit's clock-gating
 cell (sky130_fd_sc_hd__dlclkp_1 behind a nor2b for reset). `make
@@ -311,9 +312,9 @@ gate on the same random enables and resets and compares the traces.
 
 | Check | What it runs | Figure |
 |---|---|---|
-| Quick test (`make test-logic`) | Lock bound over every order of the eight PCE values and every outcome sequence, with offsets | 11 checks |
+| Quick test (`make test-logic`) | Lock bound over every order of the eight PCE values and every outcome sequence, with offsets; 30 cycles at the measured optima; a fresh reference after a rise on the last check | 13 checks |
 | Reset test (`make test-reset`, bench reset) | The logic alone in Icarus: power-up with every input unknown, reset in each of the 10 states in either clock half and released in either half, during a strobe, with force or start held | reset.unknown_outputs, row logic_reset |
-| Logic bench (`make logic-bench`, bench logic) | The logic around the model at each corner's parameters: 11 operating points (every load at 0, 6 and 10 dBm, and 3 and 8 dBm at 250 ohm) with offsets of -3 to +3 sigma, rising starts, force in every state, second starts and restarts, with the sense block's charge sharing | logic.failures, row logic_bench |
+| Logic bench (`make logic-bench`, bench logic) | The logic around the model at each corner's parameters: 11 operating points (every load at 0, 6 and 10 dBm, and 3 and 8 dBm at 250 ohm) with offsets of -3 to +3 sigma, rising starts, the bias tail at 0 dBm, force in every state, second starts and restarts, with the sense block's charge sharing; and the transistors' own PCE orders at 0, 6 and 10 dBm, each settled search within 30 cycles | logic.failures, row logic_bench |
 | Flow (`make flow`, bench flow) | `flow/flow.tcl` through OpenROAD-flow-scripts on sky130hd, routed, timed at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate | flow.slack_slow_ns, flow.slack_fast_ns, flow.violations, flow.power_uw_10mhz |
 
 ## Layout
@@ -373,12 +374,12 @@ resistor network in the kit's model; the ngspice time fell from 17.5 to
 
 | Bench | File | What it does |
 |---|---|---|
-| calibrate | `benches/calibrate.sp` | Front end, core and logic: 0.5 us power-up, start, the search, and a 0.3 us window after done, where the run ends. At 6 dBm into 250 ohm each code is then forced for 250 ns. At 10 dBm into 450 ohm the search is skipped and the eight codes are forced from 520 ns. `meas/calibrate_report.tcl` turns the run's files into figures. |
+| calibrate | `benches/calibrate.sp` | Front end, core and logic: 0.5 us power-up, start, the search, and a 0.3 us window after done, where the run ends. At 6 dBm into 250 ohm each code is then forced for 250 ns. At 10 dBm into 450 ohm the search is skipped and the eight codes are forced for 120 ns each from 520 ns. `meas/calibrate_report.tcl` turns the run's files into figures, among them the drift of VOUT over the PCE window. `make forced-codes` runs the same deck with the search skipped at any power, for studies of holds and tolerances. |
 | tracking | `benches/tracking.sp` | Bridge, biasgen and DAC with the select lines driven from the bench: every code at 0, 6 and 10 dBm into 250 ohm, as a staircase after 1.2 us (0 dBm) or 0.8 us of settling. `meas/tracking_report.tcl` gives tracking_pts and the best code at each power. |
-| offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh, in both swap states, the decision time and the largest forward bias of any junction of both blocks over the trial |
+| offset | `benches/offset.sp` | Comparator in its sense block at the real trial timing, offset by bisection on the change of vdh (9 steps), in both swap states, the decision time and the largest forward bias of any junction of both blocks over the trial |
 | kick | `benches/kick.sp` | Comparator in its sense block through one trial with both held nodes equal: the step on held and matched across sample release, each strobe edge, decision and fall and the swap, for a decision in each direction, with strobes, swap or both held off to separate them; the step one decision leaves, and the carry of a kept 7 mV step |
 | first_sample | `benches/first_sample.sp` | A trial after 10 us with en low and held preset 0.3 V below vref, against the same trial from a settled node |
-| startup | `benches/startup.sp` | Core from rest with VDDC held at 0 V: the rise of VOUT at 0 dBm into 250 ohm, and the peak VGS, VDS and VGD of every bridge and bias device at 10 dBm into 450 ohm (`meas/startup_report.tcl`) |
+| startup | `benches/startup.sp` | Core from rest with VDDC held at 0 V: the rise of VOUT at 0 dBm into 250 ohm (520 ns), and the peak VGS, VDS and VGD of every bridge and bias device at 10 dBm into 450 ohm (400 ns) (`meas/startup_report.tcl`) |
 | switching | `benches/switching.sp` | Schematic only, `make switching`: turn-on and turn-off of each switch where its drain current crosses 5% of its peak, and the overlap of both switches of a branch |
 | comparator_noise | `benches/comparator_noise.sp` | `make comparator-noise`: input-referred noise estimate from `.noise` with the integration phase linearised, schematic |
 | model | `benches/model/model.tcl` | Command bench: the model's block runs, the model and the transistors at the model's best code (see Model) |
