@@ -45,17 +45,31 @@ XR2 o2 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XR3 x1 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2, 3.3 mV sigma with minimum devices
 XR4 x2 resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XR3
 
+* OUTPUT INVERTERS
+* Each latch node drives one inverter, and the SR latch hangs on the inverter
+* outputs. Both inverters start high at every strobe, so o1 and o2 see the same
+* load whatever the latch holds. With the NOR latch on o1 and o2 directly, the
+* gate whose output was high pulled on its own latch node, so the drawn
+* comparator's next decision leaned 0.4 mV toward the last one at typical.
+* A high latch node only reaches the tail level, about 1.0 V at fast_hot, so
+* its inverter conducts until precharge. The comparator then averages 3 uA at
+* typical and 14 uA at fast_hot over a trial.
+XI1N o1b o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up at a 1.0 V input
+XI1P o1b o1 vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
+XI2N o2b o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XI1N
+XI2P o2b o2 vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XI1P
+
 * SR LATCH
-* NOR pair. o2 rises when inp is above inm and sets cmp, o1 clears it, and
-* both sit low during precharge, so the decision is held. A high output only
-* reaches the tail level, about 1.0 V at fast_hot.
-XS1N cmp o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up at a 1.0 V input
-XS2N cmp cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
-XS1P s1 o1 vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
-XS2P cmp cmpb s1 vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
-XS3N cmpb o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XS1N
-XS4N cmpb cmp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS2N
-XS3P s2 o2 vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS1P
-XS4P cmpb cmp s2 vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS2P
+* NAND pair. o2 rises when inp is above inm and sets cmp through o2b, o1
+* clears it through o1b, and both inverter outputs sit high during
+* precharge, so the decision is held.
+XS1P cmpb o1b vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
+XS2P cmpb cmp vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
+XS1N cmpb o1b s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long enough for a via on each strip
+XS2N s1 cmp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic device
+XS3P cmp o2b vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS1P
+XS4P cmp cmpb vddc vddc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS2P
+XS3N cmp o2b s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS1N
+XS4N s2 cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror of XS2N
 
 .ends comparator

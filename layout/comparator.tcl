@@ -22,13 +22,17 @@ array set size {
     XIN  {nfet_01v8 0.5 0.15}
     XRP  {pfet_01v8 1 0.15}
     XRN  {nfet_01v8 0.42 1.5}
+    XI1P {pfet_01v8 0.5 0.15}
+    XI2P {pfet_01v8 0.5 0.15}
+    XI1N {nfet_01v8 1 0.15}
+    XI2N {nfet_01v8 1 0.15}
     XS1P {pfet_01v8 0.5 0.15}
     XS2P {pfet_01v8 0.5 0.15}
     XS3P {pfet_01v8 0.5 0.15}
     XS4P {pfet_01v8 0.5 0.15}
-    XS1N {nfet_01v8 1 0.15}
+    XS1N {nfet_01v8 0.5 0.3}
     XS2N {nfet_01v8 0.5 0.15}
-    XS3N {nfet_01v8 1 0.15}
+    XS3N {nfet_01v8 0.5 0.3}
     XS4N {nfet_01v8 0.5 0.15}
 }
 set pair_fingers 4  ;# of XM1 and of XM2, half of them in each row
@@ -44,16 +48,18 @@ set mim_side 14     ;# XCT
 # stand at the end, away from the latch nodes.
 set pmos_row {
     XP3  {o1 x1 o2}             XP4  {o2 x2 o1}
-    XS1P {vddc s1 o1}           XS3P {vddc s2 o2}
-    XS2P {cmp s1 cmpb}          XS4P {cmpb s2 cmp}
+    XI1P {vddc o1b o1}          XI2P {vddc o2b o2}
+    XS1P {vddc cmpb o1b}        XS3P {vddc cmp o2b}
+    XS2P {vddc cmpb cmp}        XS4P {vddc cmp cmpb}
     XPC  {charge vddc strobe}   XPT  {charge tail strobeb}
     XRP  {vddc resetb strobe}   XIP  {vddc strobeb strobe}
     XKT  {charge tail strobe}   -    {}
 }
 set nmos_row {
     XN3  {o1 vss o2}            XN4  {o2 vss o1}
-    XS1N {vss cmp o1}           XS3N {vss cmpb o2}
-    XS2N {cmp vss cmpb}         XS4N {cmpb vss cmp}
+    XI1N {vss o1b o1}           XI2N {vss o2b o2}
+    XS1N {s1 cmpb o1b}          XS3N {s2 cmp o2b}
+    XS2N {s1 vss cmp}           XS4N {s2 vss cmpb}
     XR1  {o1 vss resetb}        XR2  {o2 vss resetb}
     XR3  {x1 vss resetb}        XR4  {x2 vss resetb}
     XRN  {vss resetb strobe}    XIN  {vss strobeb strobe}
@@ -64,14 +70,17 @@ set nmos_row {
 # tracks between them and the strobe pair, so that each half of the latch sees
 # what the other half sees. The strobe tracks lie next to the PMOS row, so the
 # PMOS wires of strobe and strobeb stop short of the latch tracks. x1 and x2
-# share a track, as do s1 and s2.
-set tracks(T) {x tail s charge}
-set tracks(C) {strobe strobeb resetb - x - o1 cmp cmpb o2}
+# share a track, as do s1 and s2. o1 and o2 lie on either side of the s track,
+# each beside its own inverter output, so both carry 12.1 fF of wiring. Beside
+# the held outputs cmp and cmpb, the latch nodes made each decision lean
+# toward the one before.
+set tracks(T) {x tail charge}
+set tracks(C) {strobe strobeb resetb - x - o1b o1 s o2 o2b cmp cmpb}
 set pitch(T) 0.8
 set pitch(C) 0.7
 
 set ports {inp inm strobe vddc vss cmp}
-set labels {x1 x2 o1 o2 tail charge strobeb resetb s1 s2 cmpb}
+set labels {x1 x2 o1 o2 o1b o2b tail charge strobeb resetb s1 s2 cmpb}
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
