@@ -131,9 +131,10 @@ project's own bounds. Sampled rows give the worst of 30 fixed-seed mismatch
 samples. The logic rows are single runs that no corner bears on, and the
 logic bench covers the model parameters of all three corners in its one run.
 
-The table comes from the clean-clone ``.ci/run`` of commit d2ce37f, which
-took 29.6 minutes on 8 cores and ended in SIGNOFF PASS for every
-configuration.
+The table comes from the clean-clone ``.ci/run`` of commit 2dc9f59, which
+took 25.7 minutes on 8 cores. It ended in SIGNOFF PASS for the five block
+configurations and SIGNOFF OPEN for the core, whose rows lock_cycles and
+vout_drift miss at the points given under Open items.
 
 .. include:: results/figures.rst
 
@@ -149,19 +150,23 @@ The calibration at 6 dBm into 250 ohm, in the same run:
    * - Locked code
      - 2
      - 2
-     - 1
+     - 2
    * - Best forced code and its PCE
      - 2, 59.40%
      - 2, 59.12%
      - 2, 57.52%
    * - Cycles from start to done
-     - 39
-     - 27
-     - 50
+     - 31
+     - 31
+     - 26
    * - Locked code at 0 and 10 dBm
-     - 2, 0
+     - 1, 1
      - 4, 3
-     - 1, 0
+     - 2, 0
+   * - Cycles at 0 and 10 dBm
+     - 32, 27
+     - 35, 22
+     - 26, 27
 
 The model bench at the same corners (model against extracted transistors at
 the model's best code, 6 dBm into 250 ohm):
@@ -251,7 +256,7 @@ model locks):
 
 The model reads up to 1.75 points high at 0 dBm and into 100 ohm. At
 slow_cold it gives 25.0% at 0 dBm, where the whole circuit on transistors
-locks at 28.1% (calibrate bench, CI).
+locks at 29.6% (calibrate bench, CI run of 2dc9f59).
 
 Switching
 ---------
@@ -276,9 +281,11 @@ Calibration record
 
    Code and VOUT against clock cycle during the search at 6 dBm into
    250 ohm, typical, extracted core, read 5 ns before each rising clock edge
-   from start to done (``.ci/run`` of commit d2ce37f). Three settle checks
-   hold code 3, code 4 is rejected, code 2 is kept, code 1 is rejected, and
-   the search locks code 2 after 39 cycles.
+   from start to done (``.ci/run`` of commit 2dc9f59). One settle check
+   holds code 2, the trial of code 3 splits and its retry at code 4 is
+   rejected, the trial of code 1 splits and its retry at code 0 is
+   rejected, and the search locks code 2 after 31 cycles. VOUT falls by
+   about 4 mV when en switches the divider on and rises again at done.
 
 Crossings
 ---------
@@ -310,12 +317,12 @@ VDDC current
 ------------
 
 VDDC feeds the DAC, the bias generator's diode references, the sense block,
-the comparator and the logic. The transistors draw 33.2 uA on average during
+the comparator and the logic. The transistors draw 34.4 uA on average during
 calibration at typical, 1.8 V, 27 C (row iddc_cal, extracted core, with the
 logic's 14 output cells as kit inverters). The flow gives the logic
-35.8 uW at 10 MHz (``make flow``, typical library, vectorless, with the clock
+31.1 uW at 10 MHz (``make flow``, typical library, vectorless, with the clock
 running and every other input toggling once in ten cycles), which is
-19.9 uA at 1.8 V. Together that is about 53 uA against the specification's
+17.3 uA at 1.8 V. Together that is about 52 uA against the specification's
 100 uA. The current after done was not measured.
 
 Layout
@@ -346,8 +353,8 @@ capacitance only. The logic is placed and routed by the flow only.
 .. figure:: comparator.png
 
    Comparator: the input pair as a common-centroid array with dummies in
-   one n-well ring, the latch and SR latch mirrored about its axis, and the
-   tail reservoir below.
+   one n-well ring, the latch, its output inverters and the SR latch
+   mirrored about its axis, and the tail reservoir below.
 
 Open items
 ----------
@@ -356,16 +363,25 @@ These are the project's open items, each also listed in ``signoff/pending``.
 No row of the specification is missed. The limiter, the assembled core with
 its LEF and the shorter drain wiring of the bridge are not built yet.
 
-- At 10 dBm into 250 ohm the codes lie within a few tenths of a point, so
-  the locked code wanders (4 at typical and slow_cold, 0 at fast_hot). The
-  floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
-  450 ohm keeps vbn above the 10 dBm optimum at every code. Freeing the codes would
-  take the VDDC-off gate-drain peak at slow_cold from 1.83 to about 1.93 V.
+- At 0 dBm slow_cold VOUT settles with a time constant of about 1.3 us,
+  because the bias generator's negative supply charges the PMOS gate feeds
+  from a pump that works near threshold there. The search runs on the ramp
+  and takes 35 cycles, and VOUT drifts by 0.74% over the PCE window after
+  lock, against the project's 30 cycles and 0.1%.
+- Near-tie codes split, and each split costs a retry, so the locks at 0 dBm
+  typical and at 6 dBm at typical and slow_cold take 31 and 32 cycles. At
+  0 dBm typical VOUT drifts by 0.23% in the window after the code returns
+  from a rejected trial and en falls.
 - The offset sigma in the sense block meets the specification's 2.5 mV but
   not the 1.2 mV design target that keeps three sigma near one PCE point
-  (figures above). The pfet_01v8_lvt input pair alone accounts for 1.4 mV
-  at its present size, and a larger pair needs larger hold caps and a
-  stiffer divider with it.
+  (2.08 to 2.36 mV on CI's seed, 1.43 to 1.87 mV on two more seeds). The
+  mean of the offset shared by both swap states is within 0.1 mV with the
+  kit's mismatch off, but over 30 samples it reaches +0.13 mV at fast_hot
+  on CI's seed and +0.21 mV on seed 3.
+- At 10 dBm into 250 ohm the codes lie within a few tenths of a point, so
+  the locked code wanders (1 at typical, 3 at slow_cold, 0 at fast_hot). The
+  floor from VOUT that holds the NMOS gate-drain stress at 10 dBm into
+  450 ohm keeps vbn above the 10 dBm optimum at every code.
 - The model picks the transistors' best code at 6 dBm, but above code 4 its
   PCE falls too slowly at typical and fast_hot, so code 7 reads 2.8 and
   3.6 points high. The logic bench's check against the best code is

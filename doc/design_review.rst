@@ -346,8 +346,8 @@ With all five analog blocks drawn, a clean clone's CI was rerun with CPU
 accounting, every search record and PCE window of that run was read, and
 the offset bench was rerun with the kit's mismatch switched off. The lock
 time, the calibration sequence and the CPU budget were revised against the
-specification and those runs. Cases 38 and 40 stay open and are listed in
-``signoff/pending``.
+specification and those runs. Cases 37 to 40 are only partly closed, and
+what remains is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +366,11 @@ specification and those runs. Cases 38 and 40 stay open and are listed in
      - serious
      - Three causes mended: the en switch copied into the replica's leg,
        vdh's metal5 track matched to replica's, and a keeper that holds the
-       comparator tail between strobes. The mean over 30 samples is within
-       0.05 mV on CI's seed.
+       comparator tail between strobes. A decision's memory of the one
+       before, half of it through the SR latch, is removed by inverters
+       ahead of a NAND latch. With the kit's mismatch off the lean is
+       within 0.08 mV, and the settle checks end at once on a settled
+       VOUT.
      - row offset_common; seeds 2 and 3 in the failure notes;
        ``signoff/pending`` (offset_common_mean)
    * - 36
@@ -382,8 +385,10 @@ specification and those runs. Cases 38 and 40 stay open and are listed in
      - serious
      - The search starts at code 2 upward. The logic bench checks the
        transistors' PCE orders at every corner against 30 cycles, and the
-       logic test keeps 50 over every outcome sequence.
-     - project row lock_cycles; logic test; logic bench
+       logic test keeps 50 over every outcome sequence. Splits at near
+       ties still take four locks to 31 to 35 cycles.
+     - project row lock_cycles; logic test; logic bench;
+       ``signoff/pending`` (lock_cycles)
    * - 38
      - At 0 dBm slow_cold VOUT settles with a time constant of about
        1.3 us, so the search runs on a ramp and the last settle check left

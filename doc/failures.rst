@@ -68,6 +68,12 @@ Calibration logic
   slope and locks at once (19 runs). The best code lies within codes 1 to 6
   at every corner (tracking bench), so the check holds profiles that peak at
   codes 0 to 6, and the others are printed as a listed miss.
+- Open: with the shared offset gone, near-tie codes split. At 6 dBm at
+  typical and slow_cold codes 2 and 3 lie within 0.03 point, the trials of
+  codes 3 and 1 both split, and each retry costs a trial, so those locks take
+  31 cycles, and the lock at 0 dBm typical 32 (clean-clone CI of 2dc9f59).
+  The retry keeps a comparator offset from stopping the search early, so it
+  stays, and the lock-cycle row is listed.
 
 Bridge and bias generator
 -------------------------
@@ -262,12 +268,46 @@ Sense and comparator
      is +0.001, -0.044 and -0.007 mV, spread 0.29, 0.17 and 0.43 mV, offset
      sigma 1.43, 1.24 and 1.62 mV (offset bench, extracted, CI seed).
 
-  With mismatch off a single run still reads -0.21, -0.17 and -0.07 mV. The
-  swapped decision keeps a memory of the first one (-0.12 mV after
-  "better", +0.08 mV after "worse" at typical), and with no mismatch the
-  second bisection can follow the first, so that single figure swings by
-  0.2 mV with 0.1 fF on one comparator node. The mean of 30 samples is the
-  figure held to +/-0.1 mV.
+  With mismatch off a single run still read -0.21, -0.17 and -0.07 mV, and
+  the whole-circuit calibrate runs of 527934a, which run without mismatch,
+  read every settle check on a settled VOUT as a rise at typical and
+  slow_cold (17 cycles on the start code, 34 cycles to lock at 10 dBm
+  typical).
+- That remainder was a memory of the first decision: the swapped trip point
+  after a forced "better" first decision lay 0.38 mV below the one after
+  "worse" (extracted, typical, a 1 fC push into o1 or o2 picking the first
+  outcome). About half of it came from the NOR SR latch on o1 and o2. The
+  gate whose output was high pulled on its own latch node through 1.4 fF of
+  extracted wiring between o1 and cmp and between o2 and cmpb. Isolating the
+  latch with ideal buffers halved the memory. The rest is outcome-dependent
+  charge that regeneration and the swap leave on the held nodes, and a
+  reset delayed by about 8 ns did not change it.
+
+  1. An inverter on each latch node with a NAND SR latch on the inverter
+     outputs took the memory at typical to 0.23 mV, but the new track order
+     gave o1 0.67 fF more wiring than o2, and fast_hot read -0.14 mV with
+     mismatch off.
+  2. The same with the tracks ordered o1b, o1, s, o2, o2b, cmp, cmpb (12.15
+     and 12.13 fF on o1 and o2, neither beside cmp or cmpb) gives a memory of
+     0.05, 0.15 and -0.18 mV and -0.02, -0.07 and +0.02 mV with mismatch
+     off. It was kept. Over 30 samples on CI's seed the mean of
+     offset_common is +0.10, +0.02 and +0.13 mV, so fast_hot is outside the
+     +/-0.1 mV budget, and offset sigma is 2.29, 2.08 and 2.37 mV against
+     1.43, 1.24 and 1.62 mV before. The draw moved with the new devices
+     (the schematic at fast_hot gives 1.64 before and 1.65 mV after on the
+     same seed), and seeds 2 and 3 give 1.81 and 1.87 mV at fast_hot. The
+     inverters draw crowbar current while a latch node sits at the tail
+     level, so the comparator takes 3, 1.6 and 14 uA in place of 2.1, 1.4
+     and 3.2 uA.
+
+  Seeds 2 and 3, run outside CI at every corner on the kept design, give a
+  mean of offset_common of -0.084, -0.104, -0.050 and +0.142, +0.025,
+  +0.209 mV, a spread of 0.37, 0.22, 0.46 and 0.39, 0.22, 0.54 mV, worst
+  samples of +0.98, -0.54, +1.40 and -1.30, -0.73, -1.70 mV, and offset
+  sigma of 1.60, 1.43, 1.81 and 1.68, 1.50, 1.87 mV (typical, slow_cold,
+  fast_hot). With a spread near 0.4 mV the mean of 30 samples moves by
+  about 0.08 mV from seed to seed, so the +/-0.1 mV budget holds on some
+  seeds only. Open, listed as offset_common_mean.
 - Open: the pair presents about 0.67 pF, a third of the hold cap where the
   budget asks for a tenth. A swap in reset shares 1.0 to 1.1 mV of a 7 mV
   difference (kick bench, share_diff_mv), and the logic bench models it.
@@ -456,6 +496,12 @@ Whole-circuit benches
      kept.
   6. The power-up before the search was not shortened: at 0 dBm VOUT drifts
      by 0.9% a 200 ns window at 0.5 us even at typical (vbn's own RC).
+
+  With these, a 30-cycle lock and the DAC tap fault moved to the DAC's own
+  row, CI took 163.0 CPU-minutes on a clean clone of 527934a and 165.7 on
+  one of 2dc9f59 (with other simulations beside it), and the slowest run,
+  the calibrate run at 6 dBm, 15.1 and 16.8. The budget of 150 and 15
+  CPU-minutes stays open, listed as ci_cpu_budget.
 
 Model
 -----

@@ -53,62 +53,71 @@ a single output.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit d2ce37f on a clean
-clone, at a 20 ps maximum step, which ended in SIGNOFF PASS for every
-configuration. Every analog block is its extracted layout (capacitance
-only): bridge, bias generator, DAC, sense block and comparator. The logic
-output cells are kit inverters, which is why signoff's own table calls the
-calibrate runs schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold
-(ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
-85 C, low).
+Every figure below comes from the `.ci/run` of commit 2dc9f59 on a clean
+clone, at a 20 ps maximum step. It ended in SIGNOFF PASS for the five block
+configurations and SIGNOFF OPEN for `signoff/harvest.toml`, whose two
+failing rows, lock_cycles and vout_drift, are listed in `signoff/pending`.
+Every analog block is its extracted layout (capacitance only): bridge, bias
+generator, DAC, sense block and comparator. The logic output cells are kit
+inverters, which is why signoff's own table calls the calibrate runs
+schematic. Corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 
 | Figure | Specification | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 59.1% | 57.4% |
-| Locked code, 6 dBm | | 2 | 2 | 1 |
+| PCE after calibration, 6 dBm, 250 ohm | at least 35% (extracted) | 59.4% | 59.1% | 57.5% |
+| Locked code, 6 dBm | | 2 | 2 | 2 |
 | Best forced code and its PCE, 6 dBm | | 2, 59.4% | 2, 59.1% | 2, 57.5% |
-| Best forced PCE less calibrated PCE | at most 2 points | 0.01 | 0.02 | 0.15 |
-| Cycles from start to done, 6 dBm | at most 50 | 39 | 27 | 50 |
-| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.7% (code 2) | 29.5% (code 4) | 40.9% (code 1) |
-| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.5% (code 0) | 65.0% (code 3) | 61.7% (code 0) |
+| Best forced PCE less calibrated PCE | at most 2 points | 0.01 | 0.01 | 0.03 |
+| Cycles from start to done, 0, 6 and 10 dBm | at most 50; project row lock_cycles: at most 30 | 32, 31, 27 | 35, 31, 22 | 26, 26, 27 |
+| Drift of VOUT over the PCE window, 0, 6 and 10 dBm | project row vout_drift: within 0.1% | -0.228, +0.020, +0.095% | +0.736, +0.028, +0.086% | -0.022, +0.034, +0.024% |
+| PCE at the locked code, 0 dBm, 250 ohm | at least 20% | 38.4% (code 1) | 29.6% (code 4) | 41.1% (code 2) |
+| PCE at the locked code, 10 dBm, 250 ohm | at least 20% | 64.5% (code 1) | 65.0% (code 3) | 61.7% (code 0) |
 | Peak VGS and VDS, 10 dBm, 450 ohm, every code | at most 1.95 V | 1.73, 1.73 V | 1.73, 1.78 V | 1.71, 1.66 V |
-| Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.70 V | 1.81 V | 1.71 V |
+| Peak VGD, the same run | project row stress_vgd: at most 1.95 V | 1.71 V | 1.81 V | 1.71 V |
 | Peak VGS, VDS or VGD, 10 dBm, 450 ohm, VDDC off | project row stress_vddc_off: at most 1.95 V | 1.81 V | 1.83 V | 1.76 V |
 | Loss at 0 or 10 dBm of the code best at 6 dBm | project row tracking_pts: at most 3 points | 0.15 | 1.51 | 0.25 |
-| S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.0 dB | -17.3 dB |
-| Comparator offset sigma in its sense block, 30 samples | at most 2.5 mV (1.2 mV target) | 1.69 mV | 1.47 mV | 1.90 mV |
-| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 33.2 uA | | |
-| Offset shared by both swap states, worst of 30 | project row offset_common: within 2 mV | -1.17 mV | -0.60 mV | -1.99 mV |
-| Comparator decision at 1 mV, worst of 30 | project row decide_time: at most 20 ns | 10.3 ns | 18.2 ns | 8.7 ns |
-| Largest junction forward bias in the sense block and comparator over a trial, worst of 30 | project row junction_forward: at most 0.3 V | 0.15 V | 0.19 V | 0.13 V |
-| First sample after 10 us idle with held 0.3 V off, against a settled start | project row first_sample_error: within 0.3 mV | -0.019 mV | -0.046 mV | -0.008 mV |
-| Step that one decision leaves on held less matched | project row decision_step: at most 0.3 mV | 0.067 mV | 0.048 mV | 0.093 mV |
+| S11 at the source, 6 dBm (stretch) | at most -8 dB | -15.5 dB | -14.0 dB | -17.2 dB |
+| Comparator offset sigma in its sense block, 30 samples | at most 2.5 mV (1.2 mV target) | 2.29 mV | 2.08 mV | 2.36 mV |
+| VDDC current during calibration, 6 dBm | at most 100 uA (typical) | 34.4 uA | | |
+| Offset shared by both swap states: mean, sigma and worst of 30 | project row offset_common: each within 2 mV | +0.099, 0.35, +0.89 mV | +0.020, 0.21, +0.41 mV | +0.132, 0.43, +1.03 mV |
+| Comparator decision at 1 mV, worst of 30 | project row decide_time: at most 20 ns | 8.0 ns | 13.3 ns | 6.8 ns |
+| Largest junction forward bias in the sense block and comparator over a trial, worst of 30 | project row junction_forward: at most 0.3 V | 0.16 V | 0.27 V | 0.13 V |
+| First sample after 10 us idle with held 0.3 V off, against a settled start | project row first_sample_error: within 0.3 mV | -0.009 mV | -0.030 mV | -0.004 mV |
+| Step that one decision leaves on held less matched | project row decision_step: at most 0.3 mV | 0.001 mV | 0.001 mV | 0.001 mV |
 | Kept 7 mV step still on held less matched at the next comparison | project row carry_over: within 0.3 mV | 0.11 mV | 0.22 mV | 0.04 mV |
 | VOUT to 0.1 V from rest, 0 dBm, VDDC off | at most 500 ns | 24 ns | 46 ns | 20 ns |
-| Model PCE less transistor PCE, 6 dBm, model's best code | at most 3 points | 0.87 (code 2) | 0.21 (code 1) | 1.18 (code 2) |
+| Model PCE less transistor PCE, 6 dBm, model's best code | at most 3 points | 0.87 | 0.21 | 1.18 |
 | Smallest vbn step a code, model bench | project row model_vbn_step: at least 24 mV | 30.1 mV | 25.1 mV | 32.9 mV |
 
-The search at 6 dBm takes 50 cycles at fast_hot, the lock bound. The
-settle checks hold code 3 for 23 cycles, the trial of code 4 splits and its
-retry at code 5 is rejected, codes 2 and 1 are kept and code 0 is rejected
-(search record of the same run).
+Each search starts at code 2 and ends its settle check after one trial
+where VOUT has settled. Four locks take more than 30 cycles. At 0 dBm
+slow_cold VOUT still rises on the bias tail, so both settle checks read a
+rise and codes 3 and 4 are kept on the ramp (35 cycles). At 6 dBm at typical
+and slow_cold codes 2 and 3 lie within 0.03 point, the trial of code 3 and
+then that of code 1 split, and each split costs the retry of a trial (31
+cycles). At 0 dBm typical code 3 splits and its retry at code 4 is
+rejected, code 1 is kept and code 0 rejected, so the search locks code 1
+(32 cycles), about 0.3 point below code 2 on the forced-code runs. The VOUT drift misses at 0 dBm at slow_cold (+0.74%,
+the bias tail) and at typical (-0.23%), where the code has just returned
+from a rejected trial and en has fallen (search records of the same run).
 
 The rows that no corner bears on, in the same run:
 
 | Figure | Specification | Value |
 |---|---|---|
-| Failed checks of the logic bench (75 cases and 477 checks at each corner's model) | none | 0 |
+| Failed checks of the logic bench (95 cases and 581 checks at each corner's model and measured orders) | none | 0 |
 | Outputs unknown after reset (59 cases) | none | 0 |
-| Worst slack of the routed logic, slow corner, 5% derate | at least 0 | 0.877 ns (hold; setup 9.31 ns) |
-| Worst slack, fast corner, 5% derate | at least 0 | 0.213 ns (hold; setup 9.82 ns) |
+| Worst slack of the routed logic, slow corner, 5% derate | at least 0 | 0.828 ns (hold; setup 9.31 ns) |
+| Worst slack, fast corner, 5% derate | at least 0 | 0.200 ns (hold; setup 9.81 ns) |
 | Routing, DRC and antenna violations | none | 0 |
-| Logic power at 10 MHz, typical (vectorless) | | 35.8 uW, 250 cells, 2,326 um2 |
+| Logic power at 10 MHz, typical (vectorless) | | 31.1 uW, 232 cells, 2,197 um2 |
 
 The flow times the slow corner with the ss_n40C_1v60 library and the fast
 corner with ff_n40C_1v95, because the kit's sky130hd platform has no 1.62 V
 or 1.98 V views, and both read the flow's own extraction at nominal RC.
-The logic's 19.9 uA at 1.8 V and the transistors' 33.2 uA give about
-53 uA of VDDC current during calibration.
+The logic's 17.3 uA at 1.8 V and the transistors' 34.4 uA give about
+52 uA of VDDC current during calibration.
 
 The drawn blocks' own configurations, in the same CI run:
 
@@ -118,7 +127,7 @@ The drawn blocks' own configurations, in the same CI run:
 | `signoff/biasgen.toml` | vbn step a code, at least 24 mV | 32.0 mV | 29.4 mV | 34.6 mV |
 | `signoff/dac.toml` | DAC step a code, at least 100 mV | 139 mV | 114 mV | 154 mV |
 | `signoff/sense.toml` | held against matched after a 100 ns sample that follows a 14 mV step of vout, at most 0.3 mV | 0.081 mV | 0.169 mV | 0.031 mV |
-| `signoff/comparator.toml` | decision at 1 mV on 2 pF inputs, at most 20 ns | 9.5 ns | 16.6 ns | 7.9 ns |
+| `signoff/comparator.toml` | decision at 1 mV on 2 pF inputs, at most 20 ns | 7.5 ns | 12.4 ns | 6.3 ns |
 
 Each passes DRC in KLayout and Magic and LVS. The five planted faults
 (`tests/faults/`) are caught in the same run:
@@ -127,7 +136,7 @@ Each passes DRC in KLayout and Magic and LVS. The five planted faults
 |---|---|---|
 | dac_tap_to_neighbour | a DAC tap wired to its neighbour's string joint in the layout | LVS |
 | biasgen_summing_resistor | a summing resistor drawn at 12 kOhm instead of 50 kOhm in schematic and layout alike | vbn step (11.8 to 12.9 mV) |
-| dac_code_on_wrong_tap | code 3's switch on tap 5 in schematic and layout alike, so LVS matches | model_vbn_step (0.02 to 0.07 mV over the three corners) |
+| dac_code_on_wrong_tap | code 3's switch on tap 5 in schematic and layout alike, so LVS matches | the DAC's step row (0.14 to 0.19 mV over the three corners) |
 | logic_outputs_not_reset | the logic's output registers taken out of reset | reset test (5 unknown outputs) |
 | sense_unit_on_held_side | one matched unit of the hold-cap array drawn as a held unit in the layout | LVS |
 
@@ -152,36 +161,75 @@ code 2, typical, schematic):
 With the first cut's bias the NMOS turned on at 0.76 to 0.83 V at 6 dBm and
 the branches overlapped for 43% at 10 dBm into 450 ohm.
 
-`.ci/run` took 29.6 minutes on 8 cores, of which `signoff run
-signoff/harvest.toml` took 1,678 s and the five block configurations
-35 s, just inside the 30-minute aim. The calibrate runs take 150 of the
-whole run's 204 CPU minutes, and the slowest (6 dBm with the staircase,
-fast_hot) took 20.7 minutes, over the 20-minute aim for one run, with the
-sense block and comparator extracted. The longest runs are still the calibrate runs with the staircase. In the
-tolerance study (`make tolerance-study`, code 3, typical) reltol 5e-3 moved
-PCE by 0.07 points at 50 s of CPU against 121 s, but trtol 3 moved it by
-0.35 points and the trtol results did not move steadily, so the decks keep
-ngspice's defaults.
-
 Known shortfalls, all listed in `signoff/pending`:
 
+- At 0 dBm slow_cold VOUT settles with a time constant of about 1.3 us,
+  because the bias generator's negative supply charges the PMOS gate feeds
+  from a pump that works near threshold there. The search runs on that ramp
+  (35 cycles), the PCE window drifts by 0.74%, and the tracking bench and the
+  staircase step their codes on it. Three attempts with the pump's sizes
+  failed, and a fix needs a change of its topology.
+- Near-tie codes split, and each split costs a retry, so locks at 0 dBm
+  typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
+  the project's 30. VOUT after a code step and en's fall at done drifts by
+  up to 0.23% in the PCE window at 0 dBm typical.
+- CI takes 163 to 166 CPU-minutes against 150 (see CI cost).
+- The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
+  1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
+  1.2 mV design target. The mean of offset_common over 30 samples lies
+  within 0.1 mV only on some seeds and corners, and its spread reaches
+  0.54 mV at fast_hot on seed 3.
 - At 10 dBm into 250 ohm the codes lie within a few tenths of a point,
   because the floor from VOUT that holds the NMOS gate-drain stress at
-  10 dBm into 450 ohm keeps vbn above the 10 dBm optimum at every code. The
-  search locks code 0 at typical and fast_hot and code 3 at slow_cold.
-  Freeing the codes would take the VDDC-off gate-drain peak at slow_cold
-  from 1.83 to about 1.93 V.
-- The offset sigma in the sense block meets the 2.5 mV limit with 0.6 mV to
-  spare at fast_hot, but it is above the 1.2 mV design target. Three
-  recorded attempts are in `doc/failures.rst`.
-- The shared offset at fast_hot (-1.99 mV) and the decision time at
-  slow_cold (18.2 ns) leave little margin on their project rows.
+  10 dBm into 450 ohm keeps vbn above the 10 dBm optimum at every code.
 - The model falls too slowly above code 4 at typical and fast_hot (code 7
   reads 2.8 and 3.6 points high).
 - At 6 dBm the NMOS still turns on with about 0.27 V across it, and at
   10 dBm into 450 ohm both switches turn on hard.
 - Not built yet: a limiter above the specification's range, the assembled
   core with its LEF, and shorter drain wiring in the bridge.
+
+## CI cost
+
+`.ci/run` prints a cost table at its end. `scripts/cpu_log.tcl` reads the
+CPU time of every process that the run starts from /proc four times a
+second, `scripts/cost_table.tcl` groups them by configuration and bench, and
+the whole is user plus system of the run's children. A run costs its
+simulated time: 115 to 135 CPU-s a simulated microsecond at 0 dBm, 160 to
+170 at 6 dBm and 190 to 210 at 10 dBm (whole core, one thread each).
+
+| Work | Runs | Simulated time each, before | CPU, before | Simulated time each, now | CPU each, now | CPU, now |
+|---|---|---|---|---|---|---|
+| calibrate, 6 dBm with the staircase | 3 | 5.5 to 7.8 us | | 5.37 to 5.87 us | 14.8 to 16.8 min | 47.9 min |
+| calibrate, 0 dBm | 3 | 2.9 to 5.8 us | | 3.35 to 4.25 us | 7.4 to 9.2 min | 24.9 min |
+| calibrate, 10 dBm | 3 | 2.9 to 5.8 us | | 2.95 to 3.45 us | 9.9 to 11.4 min | 32.4 min |
+| calibrate, stress at 10 dBm into 450 ohm | 3 | 2.5 us | | 1.48 us | 5.2 min | 15.5 min |
+| all calibrate runs | 12 | | about 150 min | | | 120.7 min |
+| offset (30 samples a corner) | 90 | | about 19 min | | 10 to 14 s | 16.3 min |
+| startup | 6 | 0.7 us | about 12 min | 0.40 and 0.52 us | 0.9 to 1.5 min | 7.3 min |
+| tracking | 3 | | about 8 min | | 2.4 to 2.6 min | 7.4 min |
+| model (block runs, model, transistors) | 3 corners | | about 5 min | | | 4.5 min |
+| first_sample and kick | 6 | | | | | 1.8 min |
+| build, tests, logic bench, flow, faults, block configurations and the rest | | | about 40 min (the difference) | | | 7.6 min |
+| whole run | | | 233.5 min | | | 165.7 min |
+
+The "before" column is the fourth-round measurement of a clean clone of
+1759a61 (8 cores, 33.9 minutes of wall time), grouped as that review gives
+it. "Now" is the run of 2dc9f59 above, 25.7 minutes of wall time on
+8 cores. Other simulations ran beside it on the same machine, which slows
+every process a little. On the same design without them, the run of
+527934a took 163.0 CPU-minutes, with the calibrate runs at 115.3 and the
+slowest at 15.1 minutes, and it still carried a fault on the model bench
+(4.4 minutes) that the DAC's own row now catches. Both are over the budget
+of 150 CPU-minutes, and the slowest run (6 dBm, typical) is over its
+15 minutes. The calibrate runs at 6 dBm hold most of it: the search, the
+window and the eight 250 ns codes of the staircase, each simulated at about
+165 CPU-s a microsecond. What was tried to shorten them is in the design
+failure notes (whole-circuit benches): ngspice's tolerances, shorter holds
+of the staircase and the tracking bench, and a shorter power-up were each
+judged on forced-code runs and failed their bound, while the stress run's
+120 ns holds, the startup runs' 400 and 520 ns and the offset bench's
+9-step bisection were kept.
 
 ## Use
 
@@ -206,7 +254,9 @@ Longer runs outside CI are make targets: `make crossings` (the shortest
 benches at the crossings, results in `doc/crossings.rst`), `make switching`
 (switch turn-on and turn-off by drain current, schematic), `make step-study`
 and `make tolerance-study` (time step and tolerances against PCE), `make
-comparator-noise`, `make model-params` and `make sweeps` (see Model), and
+forced-codes` (the calibrate deck with the search skipped, codes held
+FORCED_T_CODE at the three corners, for studies of holds and tolerances),
+`make comparator-noise`, `make model-params` and `make sweeps` (see Model), and
 `make pictures` (the layout PNGs in `doc/`). The datasheet,
 `doc/datasheet.rst`, is built from recorded results: `make record-rf-cycle`
 (one RF cycle at 6 dBm, schematic), `make record-run SPEC_DIR=... RUN=...`
@@ -225,7 +275,7 @@ comparator-noise`, `make model-params` and `make sweeps` (see Model), and
 | harvest_cal | `rtl/harvest_cal.sv`, `circuits/harvest_cal.spice` | clk rst_n start cmp force code_in[2:0] sel[7:0] en sample swap strobe busy done | 28 (output cells) |
 | harvest_core | `circuits/harvest_core.spice` | rfp rfn lxp lxn vout sel0 .. sel7 en sample swap strobe cmp vddc vss | |
 
-The whole-circuit deck holds 94 MOSFETs. Each of the 14 logic outputs passes
+The whole-circuit deck holds 100 MOSFETs. Each of the 14 logic outputs passes
 through one kit inverter (sky130_fd_sc_hd__inv_1 on VDDC), which stands for
 the synthesised logic's output cells.
 
@@ -239,7 +289,13 @@ itself and the kick on the floating held nodes stays common mode. The reset
 devices have their own driver with a slow pull-down, so they let go of x1,
 x2, o1 and o2 over about 2 ns while the tail rises. The pair's channel
 charge is then drawn through them and not through drain junctions forward
-biased below VSS. A NOR SR latch holds cmp through precharge. A stiff-tail
+biased below VSS. A keeper holds the tail at the reservoir while strobe is
+low, so both decisions of a trial start from the same tail, however long
+the precharge before them. Each latch node drives an inverter, and a NAND
+SR latch on the inverter outputs holds cmp through precharge. Both
+inverters start high at every strobe, so o1 and o2 see the same load
+whatever the latch holds, and a decision no longer leans toward the one
+before. A stiff-tail
 StrongARM gave 6 to 8 mV of offset sigma, and the double-tail that stood in
 for a while missed the decision time and the shared offset at two crossings
 (`doc/failures.rst`).
@@ -250,7 +306,10 @@ search starts from the same charge after any idle time. The 20 + 20 kOhm
 divider settles a kept step within the one-cycle sample that follows it.
 Both decisions of a trial pass through 1.5 um swap switches, because with
 minimum switches their mismatch gave the direct and the swapped decision
-offsets of their own, which swapping does not cancel.
+offsets of their own, which swapping does not cancel. A copy of the
+divider's en switch sits in the replica's lower leg, and vdh's metal5 track
+is drawn as long as replica's, so both held nodes fall back alike after the
+strobe lifts them.
 
 Its input-referred noise is an estimate, because ngspice has no periodic
 noise analysis: `.noise` with the integration phase linearised at its middle
@@ -331,8 +390,8 @@ metal in the top cell.
 | bridge | 24,400 um2 | 4 MOSFETs, 22 MIM, 4 resistors | 29 (1,652 fF) | PCE at least 35% at 6 dBm with bench biases |
 | biasgen | 13,660 um2 | 11 MOSFETs, 8 MIM, 26 resistor segments | 110 (408 fF) | vbn step at least 24 mV a code |
 | dac | 3,860 um2 | 14 MOSFETs, 14 resistors (2 dummies) | 137 (175 fF) | DAC step at least 100 mV a code |
-| sense | 6,480 um2 | 13 MOSFETs, 24 MIM (16 dummies), 6 resistors (2 dummies) | 78 (390 fF) | held against matched at most 0.3 mV off after a 100 ns sample |
-| comparator | 2,530 um2 | 34 MOSFETs (input pair as 4 fingers a side, 4 dummies), 1 MIM | 105 (319 fF) | decision at 1 mV on 2 pF inputs within 20 ns |
+| sense | 6,480 um2 | 14 MOSFETs, 24 MIM (16 dummies), 6 resistors (2 dummies) | 81 (413 fF) | held against matched at most 0.3 mV off after a 100 ns sample |
+| comparator | 4,200 um2 | 39 MOSFETs (input pair as 4 fingers a side, 4 dummies), 1 MIM | 124 (453 fF) | decision at 1 mV on 2 pF inputs within 20 ns |
 
 - bridge (`doc/bridge.png`): mirror-symmetric about the differential axis.
   Each switch is a row of 10 um fingers in a tap ring (substrate taps on VSS
@@ -356,9 +415,10 @@ metal in the top cell.
   10/3 um fingers (ABBA over BAAB) with a dummy at each row end, in one
   n-well ring. The latch, resets and SR latch are mirrored about the pair's
   axis, the PMOS row turned so its gates face the NMOS row across a short
-  channel, and the reservoir lies below. About 14 fF of wiring sits on each
-  x node and 10 fF on each o node, which is why the drawn comparator needs
-  the faster tail switch.
+  channel, and the reservoir lies below. The channel tracks run o1b, o1,
+  s, o2, o2b, so o1 and o2 carry 12.15 and 12.13 fF and neither runs beside
+  cmp or cmpb. About 14 fF of wiring sits on each x node, which is why the
+  drawn comparator needs the faster tail switch.
 
 signoff's own extraction writes one device per finger, which gives the
 bridge 112 MOSFETs. `make pex` extracts the bridge flat with Magic
