@@ -132,7 +132,8 @@ samples. The logic rows are single runs that no corner bears on, and the
 logic bench covers the model parameters of all three corners in its one run.
 
 The table comes from the clean-clone ``.ci/run`` of commit 2dc9f59, which
-took 25.7 minutes on 8 cores. It ended in SIGNOFF PASS for the five block
+took 25.7 minutes on 8 cores, and the run of 1787589 gave every value the
+same. It ended in SIGNOFF PASS for the five block
 configurations and SIGNOFF OPEN for the core, whose rows lock_cycles and
 vout_drift miss at the points given under Open items.
 

@@ -54,7 +54,8 @@ a single output.
 ## Results
 
 Every figure below comes from the `.ci/run` of commit 2dc9f59 on a clean
-clone, at a 20 ps maximum step. It ended in SIGNOFF PASS for the five block
+clone, at a 20 ps maximum step. The clean-clone run of 1787589, which adds
+only documents, gave every value the same. It ended in SIGNOFF PASS for the five block
 configurations and SIGNOFF OPEN for `signoff/harvest.toml`, whose two
 failing rows, lock_cycles and vout_drift, are listed in `signoff/pending`.
 Every analog block is its extracted layout (capacitance only): bridge, bias
@@ -173,7 +174,7 @@ Known shortfalls, all listed in `signoff/pending`:
   typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
   the project's 30. VOUT after a code step and en's fall at done drifts by
   up to 0.23% in the PCE window at 0 dBm typical.
-- CI takes 163 to 166 CPU-minutes against 150 (see CI cost).
+- CI takes 163 to 173 CPU-minutes against 150 (see CI cost).
 - The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
   1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
   1.2 mV design target. The mean of offset_common over 30 samples lies
@@ -195,41 +196,42 @@ Known shortfalls, all listed in `signoff/pending`:
 CPU time of every process that the run starts from /proc four times a
 second, `scripts/cost_table.tcl` groups them by configuration and bench, and
 the whole is user plus system of the run's children. A run costs its
-simulated time: 115 to 135 CPU-s a simulated microsecond at 0 dBm, 160 to
-170 at 6 dBm and 190 to 210 at 10 dBm (whole core, one thread each).
+simulated time: 130 to 145 CPU-s a simulated microsecond at 0 dBm, 175 to
+180 at 6 dBm and 200 to 245 at 10 dBm (whole core, one thread each).
 
 | Work | Runs | Simulated time each, before | CPU, before | Simulated time each, now | CPU each, now | CPU, now |
 |---|---|---|---|---|---|---|
-| calibrate, 6 dBm with the staircase | 3 | 5.5 to 7.8 us | | 5.37 to 5.87 us | 14.8 to 16.8 min | 47.9 min |
-| calibrate, 0 dBm | 3 | 2.9 to 5.8 us | | 3.35 to 4.25 us | 7.4 to 9.2 min | 24.9 min |
-| calibrate, 10 dBm | 3 | 2.9 to 5.8 us | | 2.95 to 3.45 us | 9.9 to 11.4 min | 32.4 min |
-| calibrate, stress at 10 dBm into 450 ohm | 3 | 2.5 us | | 1.48 us | 5.2 min | 15.5 min |
-| all calibrate runs | 12 | | about 150 min | | | 120.7 min |
-| offset (30 samples a corner) | 90 | | about 19 min | | 10 to 14 s | 16.3 min |
-| startup | 6 | 0.7 us | about 12 min | 0.40 and 0.52 us | 0.9 to 1.5 min | 7.3 min |
-| tracking | 3 | | about 8 min | | 2.4 to 2.6 min | 7.4 min |
-| model (block runs, model, transistors) | 3 corners | | about 5 min | | | 4.5 min |
-| first_sample and kick | 6 | | | | | 1.8 min |
+| calibrate, 6 dBm with the staircase | 3 | 5.5 to 7.8 us | | 5.37 to 5.87 us | 15.5 to 17.6 min | 50.6 min |
+| calibrate, 0 dBm | 3 | 2.9 to 5.8 us | | 3.35 to 4.25 us | 8.0 to 9.3 min | 25.8 min |
+| calibrate, 10 dBm | 3 | 2.9 to 5.8 us | | 2.95 to 3.45 us | 10.2 to 12.1 min | 33.8 min |
+| calibrate, stress at 10 dBm into 450 ohm | 3 | 2.5 us | | 1.48 us | 5.3 to 6.1 min | 16.7 min |
+| all calibrate runs | 12 | | about 150 min | | | 126.9 min |
+| offset (30 samples a corner) | 90 | | about 19 min | | 10 to 17 s | 17.8 min |
+| startup | 6 | 0.7 us | about 12 min | 0.40 and 0.52 us | 0.8 to 1.4 min | 7.0 min |
+| tracking | 3 | | about 8 min | | 2.4 to 2.5 min | 7.3 min |
+| model (block runs, model, transistors) | 3 corners | | about 5 min | | | 4.6 min |
+| first_sample and kick | 6 | | | | | 1.9 min |
 | build, tests, logic bench, flow, faults, block configurations and the rest | | | about 40 min (the difference) | | | 7.6 min |
-| whole run | | | 233.5 min | | | 165.7 min |
+| whole run | | | 233.5 min | | | 173.0 min |
 
 The "before" column is the fourth-round measurement of a clean clone of
 1759a61 (8 cores, 33.9 minutes of wall time), grouped as that review gives
-it. "Now" is the run of 2dc9f59 above, 25.7 minutes of wall time on
-8 cores. Other simulations ran beside it on the same machine, which slows
-every process a little. On the same design without them, the run of
-527934a took 163.0 CPU-minutes, with the calibrate runs at 115.3 and the
-slowest at 15.1 minutes, and it still carried a fault on the model bench
-(4.4 minutes) that the DAC's own row now catches. Both are over the budget
-of 150 CPU-minutes, and the slowest run (6 dBm, typical) is over its
-15 minutes. The calibrate runs at 6 dBm hold most of it: the search, the
-window and the eight 250 ns codes of the staircase, each simulated at about
-165 CPU-s a microsecond. What was tried to shorten them is in the design
-failure notes (whole-circuit benches): ngspice's tolerances, shorter holds
-of the staircase and the tracking bench, and a shorter power-up were each
-judged on forced-code runs and failed their bound, while the stress run's
-120 ns holds, the startup runs' 400 and 520 ns and the offset bench's
-9-step bisection were kept.
+it. "Now" is the clean-clone `.ci/run` of 1787589, 24.0 minutes of wall
+time on 8 cores, whose design and figures are those of 2dc9f59 above (every
+value of the run is the same). The same work has cost 165.7 CPU-minutes
+(2dc9f59, with other simulations beside it) and 173.0 (1787589, alone), so
+the count moves by about 5% from run to run on this machine, and the run of
+527934a, before the comparator's latch change and with a fault still on the
+model bench, took 163.0. Every figure is over the budget of 150 CPU-minutes,
+and the slowest run (6 dBm, typical, 15.1 to 17.6 minutes) is over its 15.
+The calibrate runs at 6 dBm hold most of it: the search, the window and the
+eight 250 ns codes of the staircase, each simulated at about 175 CPU-s a
+microsecond. What was tried to shorten them is in the design failure notes
+(whole-circuit benches): ngspice's tolerances, shorter holds of the
+staircase and the tracking bench, and a shorter power-up were each judged
+on forced-code runs and failed their bound, while the stress run's 120 ns
+holds, the startup runs' 400 and 520 ns and the offset bench's 9-step
+bisection were kept.
 
 ## Use
 
