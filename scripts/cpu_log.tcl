@@ -6,6 +6,8 @@
 # so the cost table takes its total from the shell's own time and lists the
 # rest.
 
+# Name, CPU ticks, working folder, parent and state of a process, or nothing
+# once it has gone.
 proc read_process {pid} {
     if {[catch {
         set handle [open /proc/$pid/stat]
@@ -17,17 +19,13 @@ proc read_process {pid} {
     set fields [string range $stat [expr {$close + 2}] end]
     set cpu [expr {[lindex $fields 11] + [lindex $fields 12]}]
     if {[catch {file readlink /proc/$pid/cwd} folder]} { set folder ? }
-    return [list $name $cpu $folder [lindex $fields 1]]
+    return [list $name $cpu $folder [lindex $fields 1] [lindex $fields 0]]
 }
 
 # A zombie has ended, though its parent has not reaped it yet.
 proc alive {pid} {
-    if {[catch {
-        set handle [open /proc/$pid/stat]
-        set stat [read $handle]
-        close $handle
-    }]} { return 0 }
-    return [expr {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] ne "Z"}]
+    set record [read_process $pid]
+    return [expr {$record ne {} && [lindex $record 4] ne "Z"}]
 }
 
 # Every descendant of watched seen while it lives, with its last reading.

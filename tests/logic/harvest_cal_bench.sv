@@ -43,7 +43,7 @@ module harvest_cal_bench;
   // MEASURED ORDERS
   // PCE (%) at codes 0 to 7 on the whole extracted core, each code forced in turn for 250 ns from
   // 520 ns (make forced-codes), at 0, 6 and 10 dBm into 250 ohm. Rows are typical, slow_cold and
-  // fast_hot. At 0 dBm slow_cold the codes were read on the bias tail, before it was mended.
+  // fast_hot. At 0 dBm slow_cold the codes were read on the bias tail, which is still open.
   real measured_table [3][3][8] = '{
     '{'{37.19, 38.29, 38.68, 38.62, 37.87, 36.38, 34.01, 30.12},
       '{58.72, 59.17, 59.40, 59.37, 59.03, 58.35, 57.17, 55.30},
@@ -85,8 +85,8 @@ module harvest_cal_bench;
 
   // VOUT TAIL
   // The slow bias node at 0 dBm slow_cold leaves VOUT short of its settled value at the start edge
-  // and settles with one time constant. The circuit fix will shrink the tail, so the values can
-  // also be given as +tail_mv=MV (of VOUT, half of it on VOUT/2) and +tail_ns=NS.
+  // and settles with one time constant. Other tails can be given as +tail_mv=MV (of VOUT, half of
+  // it on VOUT/2) and +tail_ns=NS.
   real tail_vout = 28e-3;                   // V
   real tail_tau = 1300.0;                   // ns
 

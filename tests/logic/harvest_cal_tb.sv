@@ -482,18 +482,18 @@ module harvest_cal_tb;
   endtask
 
   // (f) LOCK TIME AT THE MEASURED OPTIMA
-  // Settled searches on a profile that peaks at each best code measured on the transistors (0 to 2
-  // at 10 dBm, 2 at 6 dBm, 2 and 4 at 0 dBm). A split planted on one pair at a time is printed but
+  // Settled searches on a profile that peaks at each best code measured on the transistors (0 and 3
+  // at 10 dBm, 2 at 6 dBm, 2 and 4 at 0 dBm, and 1 between). A split planted on one pair at a time is printed but
   // not checked, because on the trial two codes past the optimum it adds a trial and passes 30 cycles.
   task automatic measured_optima();
-    int bests [0:3];
+    int bests [0:4];
     int cycles, code, worst_split, over;
     string text;
-    bests = '{0, 1, 2, 4};
+    bests = '{0, 1, 2, 3, 4};
     over = 0;
     text = "";
     offset_v = 0.0;
-    for (int b = 0; b < 4; b++) begin
+    for (int b = 0; b < 5; b++) begin
       for (int k = 0; k < 8; k++) begin
         pce[k] = 0.55 - 0.01 * (k < bests[b] ? bests[b] - k : k - bests[b]);
         level[k] = pce_to_level(pce[k]);
