@@ -499,9 +499,9 @@ Whole-circuit benches
 
   With these, a 30-cycle lock and the DAC tap fault moved to the DAC's own
   row, CI took 163.0 CPU-minutes on a clean clone of 527934a, 165.7 on one
-  of 2dc9f59 (with other simulations beside it) and 173.0 on one of 1787589
-  (the same design, alone), and the slowest run, the calibrate run at
-  6 dBm, 15.1, 16.8 and 17.6. The budget of 150 and 15 CPU-minutes stays
+  of 2dc9f59 (with other simulations beside it), 173.0 on one of 1787589
+  and 191.0 on one of d020c89 (the same design, alone), and the slowest
+  run, the calibrate run at 6 dBm, 15.1, 16.8, 17.6 and 19.0. The budget of 150 and 15 CPU-minutes stays
   open, listed as ci_cpu_budget.
 
 Model

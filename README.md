@@ -174,7 +174,7 @@ Known shortfalls, all listed in `signoff/pending`:
   typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
   the project's 30. VOUT after a code step and en's fall at done drifts by
   up to 0.23% in the PCE window at 0 dBm typical.
-- CI takes 163 to 173 CPU-minutes against 150 (see CI cost).
+- CI takes 163 to 191 CPU-minutes against 150 (see CI cost).
 - The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
   1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
   1.2 mV design target. The mean of offset_common over 30 samples lies
@@ -219,11 +219,13 @@ The "before" column is the fourth-round measurement of a clean clone of
 it. "Now" is the clean-clone `.ci/run` of 1787589, 24.0 minutes of wall
 time on 8 cores, whose design and figures are those of 2dc9f59 above (every
 value of the run is the same). The same work has cost 165.7 CPU-minutes
-(2dc9f59, with other simulations beside it) and 173.0 (1787589, alone), so
-the count moves by about 5% from run to run on this machine, and the run of
-527934a, before the comparator's latch change and with a fault still on the
-model bench, took 163.0. Every figure is over the budget of 150 CPU-minutes,
-and the slowest run (6 dBm, typical, 15.1 to 17.6 minutes) is over its 15.
+(2dc9f59, with other simulations beside it), 173.0 (1787589, alone) and
+191.0 (d020c89, which changes only a logic test case and comments, alone,
+every value the same), so the count moves by up to 15% from run to run on
+this machine. The run of 527934a, before the comparator's latch change and
+with a fault still on the model bench, took 163.0. Every figure is over the
+budget of 150 CPU-minutes, and the slowest run (6 dBm, typical, 15.1 to
+19.0 minutes) is over its 15.
 The calibrate runs at 6 dBm hold most of it: the search, the window and the
 eight 250 ns codes of the staircase, each simulated at about 175 CPU-s a
 microsecond. What was tried to shorten them is in the design failure notes
