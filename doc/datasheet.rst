@@ -67,7 +67,8 @@ Pins
      - Asynchronous reset of the logic, active low
    * - start
      - input
-     - A rising edge (from the chip's power-on reset) starts a search
+     - A rising edge (from the chip's power-on reset) starts a search. The
+       edge must come once VOUT has settled (see Operation)
    * - force, code_in[2:0]
      - input
      - With force high, code_in sets the DAC code (test and firmware override)
@@ -87,8 +88,9 @@ Operating conditions
      - 2.4 GHz
    * - Available input power (50 ohm source)
      - 0 to 10 dBm
-   * - Load resistance
-     - 100 to 450 ohm
+   * - Load
+     - 100 to 450 ohm, resistive, with no capacitance on VOUT beyond the
+       20 pF on chip, unless start waits for VOUT to settle
    * - VDDC
      - 1.62 to 1.98 V, or off before the control supply exists
    * - Temperature
@@ -104,19 +106,24 @@ Operation
 
 RF arriving on the inputs charges VOUT through the switches' drain
 junctions, then through the switches as the bias generator wakes up, with
-or without VDDC. Once VDDC is up, a rising start begins the search at
-code 2, the best code at 6 dBm at every corner, with the first trial
-upward. The logic samples the halved VOUT on a series hold capacitor, the
-first time for three cycles from the rising en so the caps settle from
-idle, and steps the code. Each trial waits two cycles and strobes the
-comparator twice, once with its inputs swapped, and keeps the new code only
-when both decisions call it better. Up to two settle checks repeat the
-start code while VOUT still rises, and the last one resamples, so the first
-trial never compares against an old sample. A split decision tries the code
-beyond once, and the search ends at the last kept code within 50 cycles,
-and within 30 on a settled VOUT. done is then asserted and the code is
-held. A new start edge restarts the search, and force overrides the code at
-any time.
+or without VDDC. Once VDDC is up, a rising start begins the search at code
+2, the best code at 6 dBm at every corner, with the first trial upward. The
+logic samples the halved VOUT on a series hold capacitor, the first time
+for three cycles from the rising en so the caps settle from idle, and steps
+the code. Each trial waits two cycles and strobes the comparator twice,
+once with its inputs swapped, and keeps the new code only when both
+decisions call it better. Up to two settle checks repeat the start code
+while VOUT still rises, and the last one resamples, so the first trial
+never compares against an old sample. The checks are shown for VOUT a
+quarter short of its settled value at the start edge, closing with a time
+constant of 0.5 us (logic bench, rising start at 0 and 6 dBm into 250 ohm,
+on the model at each corner's parameters). A start on a slower rise of that
+size, such as a storage capacitor on VOUT gives, fails: the rise outlasts
+the checks, each upward trial reads it as better, and the search locks too
+high a code. A split decision tries the code beyond once, and the search
+ends at the last kept code within 50 cycles, and within 30 on a settled
+VOUT. done is then asserted and the code is held. A new start edge restarts
+the search, and force overrides the code at any time.
 
 Figures
 -------

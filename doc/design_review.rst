@@ -422,3 +422,10 @@ what remains is listed in ``signoff/pending``.
        at each corner (``make forced-codes``). reltol 5e-3 moved PCE by up
        to 5.7 points and was not adopted.
      - failure notes (whole-circuit benches)
+   * - 42
+     - A start while VOUT still rises slowly, as with a storage capacitor,
+       locks too high a code; the documents allowed it.
+     - serious
+     - Datasheet and README state the limit; start must follow a settled
+       VOUT.
+     - documents only

@@ -366,7 +366,12 @@ The logic runs in ngspice through d_cosim around a Verilator model built from
 architecture plan: start at code 2 (the best code at 6 dBm at every corner)
 with the first trial upward, two settle checks of which the last resamples
 while VOUT still rises, two strobes a trial with the inputs swapped, a retry
-one code further after any split, and force with code_in as an override. sample is asserted with en and held through the
+one code further after any split, and force with code_in as an override.
+The settle checks are shown for the logic bench's rising start: VOUT a
+quarter short of its settled value at the start edge, closing with a time
+constant of 0.5 us. A start on a slower rise of that size, such as a storage
+capacitor on VOUT gives, fails: the rise outlasts the checks, each upward
+trial reads it as better, and the search locks too high a code. sample is asserted with en and held through the
 two-cycle wait, so the first sample of a search lasts three cycles. The strobe is gated to the low half of the clock by
 `rtl/harvest_strobe_gate.sv`, which the flow maps to the kit's clock-gating
 cell (sky130_fd_sc_hd__dlclkp_1 behind a nor2b for reset). `make
