@@ -106,24 +106,25 @@ Operation
 
 RF arriving on the inputs charges VOUT through the switches' drain
 junctions, then through the switches as the bias generator wakes up, with
-or without VDDC. Once VDDC is up, a rising start begins the search at code
-2, the best code at 6 dBm at every corner, with the first trial upward. The
-logic samples the halved VOUT on a series hold capacitor, the first time
-for three cycles from the rising en so the caps settle from idle, and steps
-the code. Each trial waits two cycles and strobes the comparator twice,
-once with its inputs swapped, and keeps the new code only when both
-decisions call it better. Up to two settle checks repeat the start code
-while VOUT still rises, and the last one resamples, so the first trial
-never compares against an old sample. The checks are shown for VOUT a
+or without VDDC. Once VDDC is up, a rising start begins the search at
+code 2, the best code at 6 dBm at every corner, with the first trial
+upward. The logic samples the halved VOUT on a series hold capacitor, the
+first time for three cycles from the rising en so the caps settle from
+idle, and steps the code. Each trial waits two cycles and strobes the
+comparator twice, once with its inputs swapped, and keeps the new code only
+when both decisions call it better. Up to two settle checks repeat the
+start code while VOUT still rises, and the last one resamples, so the first
+trial never compares against an old sample. The checks are shown for VOUT a
 quarter short of its settled value at the start edge, closing with a time
 constant of 0.5 us (logic bench, rising start at 0 and 6 dBm into 250 ohm,
 on the model at each corner's parameters). A start on a slower rise of that
 size, such as a storage capacitor on VOUT gives, fails: the rise outlasts
 the checks, each upward trial reads it as better, and the search locks too
-high a code. A split decision tries the code beyond once, and the search
-ends at the last kept code within 50 cycles, and within 30 on a settled
-VOUT. done is then asserted and the code is held. A new start edge restarts
-the search, and force overrides the code at any time.
+high a code. A split decision tries the code
+beyond once, and the search ends at the last kept code within 50 cycles,
+and within 30 on a settled VOUT. done is then asserted and the code is
+held. A new start edge restarts the search, and force overrides the code at
+any time.
 
 Figures
 -------
