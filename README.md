@@ -174,7 +174,8 @@ Known shortfalls, all listed in `signoff/pending`:
   typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
   the project's 30. VOUT after a code step and en's fall at done drifts by
   up to 0.23% in the PCE window at 0 dBm typical.
-- CI takes 163 to 343 CPU-minutes against 150 (see CI cost).
+- CI takes 163 to 393 CPU-minutes against 150, and at 393 the calibrate run
+  at 6 dBm, typical, ran past its 40-minute time-out (see CI cost).
 - The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
   1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
   1.2 mV design target. The mean of offset_common over 30 samples lies
@@ -221,13 +222,17 @@ time on 8 cores, whose design and figures are those of 2dc9f59 above (every
 value of the run is the same). The same work has cost 165.7 CPU-minutes
 (2dc9f59, with other simulations beside it), 173.0 (1787589, alone) and
 191.0 (d020c89, which changes only a logic test case and comments, alone,
-every value the same). Two later clean clones of the same design, 420834d
-and ce85cc8 (which change only documents, every value the same), took 309.6
-and 343.2 CPU-minutes (42.7 and 47.1 minutes of wall time on 8 cores, each
-alone), with all calibrate runs at 232.5 and 251.9 and the slowest run at
-32.5 and 34.7. Each simulation group of those two cost 1.5 to 2.5 times its
-figure in the table and the whole 1.8 and 2.0 times, so the count for the
-same work moves by up to a factor of two between runs on this machine. The run of 527934a, before the comparator's latch change and
+every value the same). Three later clean clones of the same design,
+420834d, ce85cc8 and f7ee1af (which change only documents), took 309.6,
+343.2 and 393.3 CPU-minutes (42.7, 47.1 and 53.6 minutes of wall time on 8
+cores, each alone), with all calibrate runs at 232.5, 251.9 and 288.0 and
+the slowest run at 32.5, 34.7 and 39.8. Each simulation group of those three
+cost 1.5 to 2.9 times its figure in the table and the whole 1.8 to 2.3
+times, so the count for the same work moves by more than a factor of two
+between runs on this machine. The first two gave every value the same. In
+the third the calibrate run at 6 dBm, typical, had not finished at its
+40-minute time-out (bench calibrate in `signoff/harvest.toml`), so its rows
+at that point gave no value and the run ended in SIGNOFF FAIL. The run of 527934a, before the comparator's latch change and
 with a fault still on the model bench, took 163.0. Every figure is over the
 budget of 150 CPU-minutes, and the slowest run (6 dBm, typical, 15.1 to
 19.0 minutes) is over its 15.
