@@ -502,12 +502,14 @@ Whole-circuit benches
   of 2dc9f59 (with other simulations beside it), 173.0 on one of 1787589
   and 191.0 on one of d020c89 (the same design, alone), and the slowest
   run, the calibrate run at 6 dBm, 15.1, 16.8, 17.6 and 19.0. The budget of 150 and 15 CPU-minutes stays
-  open, listed as ci_cpu_budget. Three later clean clones, with only
-  documents changed, took 309.6, 343.2 and 393.3 CPU-minutes on this
-  machine. In the last, the calibrate run at 6 dBm, typical, used 39.8
+  open, listed as ci_cpu_budget. Four later clean clones, with only
+  documents changed, took 309.6, 343.2, 393.3 and 416.0 CPU-minutes. In
+  the last two, the calibrate run at 6 dBm, typical, used 39.8 and 39.2
   CPU-minutes and ran past its 40-minute time-out, so CI failed. The cause
-  is this machine's cost per run, because the design did not change, and
-  nothing is mended yet.
+  is the machine's cost per run, about 370 CPU-s a simulated microsecond at
+  6 dBm against 175 to 180 before, because the design did not change. The
+  time-out, which is wall time, is now 60 minutes; the runs are as long as
+  before.
 
 Model
 -----

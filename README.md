@@ -174,8 +174,9 @@ Known shortfalls, all listed in `signoff/pending`:
   typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
   the project's 30. VOUT after a code step and en's fall at done drifts by
   up to 0.23% in the PCE window at 0 dBm typical.
-- CI takes 163 to 393 CPU-minutes against 150, and at 393 the calibrate run
-  at 6 dBm, typical, ran past its 40-minute time-out (see CI cost).
+- CI takes 163 to 416 CPU-minutes against 150. On a machine that spends
+  twice the CPU a simulated microsecond, the calibrate run at 6 dBm,
+  typical, needs about 40 minutes, so its time-out is 60 (see CI cost).
 - The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
   1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
   1.2 mV design target. The mean of offset_common over 30 samples lies
@@ -222,20 +223,26 @@ time on 8 cores, whose design and figures are those of 2dc9f59 above (every
 value of the run is the same). The same work has cost 165.7 CPU-minutes
 (2dc9f59, with other simulations beside it), 173.0 (1787589, alone) and
 191.0 (d020c89, which changes only a logic test case and comments, alone,
-every value the same). Three later clean clones of the same design,
-420834d, ce85cc8 and f7ee1af (which change only documents), took 309.6,
-343.2 and 393.3 CPU-minutes (42.7, 47.1 and 53.6 minutes of wall time on 8
-cores, each alone), with all calibrate runs at 232.5, 251.9 and 288.0 and
-the slowest run at 32.5, 34.7 and 39.8. Each simulation group of those three
-cost 1.5 to 2.9 times its figure in the table and the whole 1.8 to 2.3
-times, so the count for the same work moves by more than a factor of two
-between runs on this machine. The first two gave every value the same. In
-the third the calibrate run at 6 dBm, typical, had not finished at its
-40-minute time-out (bench calibrate in `signoff/harvest.toml`), so its rows
-at that point gave no value and the run ended in SIGNOFF FAIL. The run of 527934a, before the comparator's latch change and
-with a fault still on the model bench, took 163.0. Every figure is over the
-budget of 150 CPU-minutes, and the slowest run (6 dBm, typical, 15.1 to
-19.0 minutes) is over its 15.
+every value the same). Four later clean clones of the same design,
+420834d, ce85cc8, f7ee1af and 47ae82c (which change only documents), took
+309.6, 343.2, 393.3 and 416.0 CPU-minutes (42.7, 47.1, 53.6 and 58.5
+minutes of wall time on 8 cores, each alone), with all calibrate runs at
+232.5, 251.9, 288.0 and 305.9 and the slowest run at 32.5, 34.7, 39.8 and
+39.2. Each simulation group of the first three cost 1.5 to 2.9 times its
+figure in the table and the whole 1.8 to 2.3 times. On the same machine the
+first 0.8 us of the calibrate deck at 6 dBm, typical, run alone on one
+thread, took 295 CPU-s, about 370 a simulated microsecond against the 175
+to 180 of the table, so the count for the same work moves by more than a
+factor of two between runs. The first two gave every value the same.
+In the last two the calibrate run at 6 dBm, typical, had not finished at
+the bench's 40-minute time-out, so its rows at that point gave no value
+and the runs ended in SIGNOFF FAIL. That time-out, which is wall time
+(bench calibrate in `signoff/harvest.toml`), is now 60 minutes; the run's
+simulated time and its CPU are unchanged. The run of 527934a, before the
+comparator's latch change and with a fault still on the model bench, took
+163.0. Every figure is over the budget of 150 CPU-minutes, and the slowest
+run (6 dBm, typical, 15.1 to 19.0 minutes, and 32.5 to 39.8 in the four
+later runs) is over its 15.
 The calibrate runs at 6 dBm hold most of it: the search, the window and the
 eight 250 ns codes of the staircase, each simulated at about 175 CPU-s a
 microsecond. What was tried to shorten them is in the design failure notes
