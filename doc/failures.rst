@@ -509,7 +509,8 @@ Whole-circuit benches
   is the machine's cost per run, about 370 CPU-s a simulated microsecond at
   6 dBm against 175 to 180 before, because the design did not change. The
   time-out, which is wall time, is now 60 minutes; the runs are as long as
-  before.
+  before. The clean clone of 05c9eb0, which makes that change, took 438.0
+  CPU-minutes, and its three calibrate runs at 6 dBm 42.0 to 46.0.
 
 Model
 -----

@@ -174,9 +174,9 @@ Known shortfalls, all listed in `signoff/pending`:
   typical and 6 dBm at typical and slow_cold take 31 and 32 cycles against
   the project's 30. VOUT after a code step and en's fall at done drifts by
   up to 0.23% in the PCE window at 0 dBm typical.
-- CI takes 163 to 416 CPU-minutes against 150. On a machine that spends
-  twice the CPU a simulated microsecond, the calibrate run at 6 dBm,
-  typical, needs about 40 minutes, so its time-out is 60 (see CI cost).
+- CI takes 163 to 438 CPU-minutes against 150. On a machine that spends
+  twice the CPU a simulated microsecond, the calibrate runs at 6 dBm took
+  up to 46 minutes, so their time-out is 60 (see CI cost).
 - The offset sigma in the sense block is 2.08 to 2.36 mV on CI's seed and
   1.43 to 1.87 mV on seeds 2 and 3, within the 2.5 mV limit and above the
   1.2 mV design target. The mean of offset_common over 30 samples lies
@@ -238,11 +238,14 @@ In the last two the calibrate run at 6 dBm, typical, had not finished at
 the bench's 40-minute time-out, so its rows at that point gave no value
 and the runs ended in SIGNOFF FAIL. That time-out, which is wall time
 (bench calibrate in `signoff/harvest.toml`), is now 60 minutes; the run's
-simulated time and its CPU are unchanged. The run of 527934a, before the
-comparator's latch change and with a fault still on the model bench, took
-163.0. Every figure is over the budget of 150 CPU-minutes, and the slowest
-run (6 dBm, typical, 15.1 to 19.0 minutes, and 32.5 to 39.8 in the four
-later runs) is over its 15.
+simulated time and its CPU are unchanged. The clean clone of 05c9eb0,
+which makes that change, took 438.0 CPU-minutes (59.5 minutes of wall
+time), with all calibrate runs at 335.9 and the three at 6 dBm at 42.0,
+45.2 and 46.0, and read lock_cycles and vout_drift as before (35 and
++0.736%). The run of 527934a, before the comparator's latch change and
+with a fault still on the model bench, took 163.0. Every figure is over
+the budget of 150 CPU-minutes, and the slowest run (6 dBm, 15.1 to 19.0
+minutes, and 32.5 to 46.0 in the five later runs) is over its 15.
 The calibrate runs at 6 dBm hold most of it: the search, the window and the
 eight 250 ns codes of the staircase, each simulated at about 175 CPU-s a
 microsecond. What was tried to shorten them is in the design failure notes
