@@ -201,26 +201,29 @@ the whole is user plus system of the run's children. A run costs its
 simulated time: 130 to 145 CPU-s a simulated microsecond at 0 dBm, 175 to
 180 at 6 dBm and 200 to 245 at 10 dBm (whole core, one thread each).
 
-| Work | Runs | Simulated time each, before | CPU, before | Simulated time each, now | CPU each, now | CPU, now |
-|---|---|---|---|---|---|---|
-| calibrate, 6 dBm with the staircase | 3 | 5.5 to 7.8 us | | 5.37 to 5.87 us | 15.5 to 17.6 min | 50.6 min |
-| calibrate, 0 dBm | 3 | 2.9 to 5.8 us | | 3.35 to 4.25 us | 8.0 to 9.3 min | 25.8 min |
-| calibrate, 10 dBm | 3 | 2.9 to 5.8 us | | 2.95 to 3.45 us | 10.2 to 12.1 min | 33.8 min |
-| calibrate, stress at 10 dBm into 450 ohm | 3 | 2.5 us | | 1.48 us | 5.3 to 6.1 min | 16.7 min |
-| all calibrate runs | 12 | | about 150 min | | | 126.9 min |
-| offset (30 samples a corner) | 90 | | about 19 min | | 10 to 17 s | 17.8 min |
-| startup | 6 | 0.7 us | about 12 min | 0.40 and 0.52 us | 0.8 to 1.4 min | 7.0 min |
-| tracking | 3 | | about 8 min | | 2.4 to 2.5 min | 7.3 min |
-| model (block runs, model, transistors) | 3 corners | | about 5 min | | | 4.6 min |
-| first_sample and kick | 6 | | | | | 1.9 min |
-| build, tests, logic bench, flow, faults, block configurations and the rest | | | about 40 min (the difference) | | | 7.6 min |
-| whole run | | | 233.5 min | | | 173.0 min |
+| Work | Runs | Simulated time each, before | CPU, before | Simulated time each, now | CPU each, now | CPU, now | CPU each, bf6f59c | CPU, bf6f59c |
+|---|---|---|---|---|---|---|---|---|
+| calibrate, 6 dBm with the staircase | 3 | 5.5 to 7.8 us | | 5.37 to 5.87 us | 15.5 to 17.6 min | 50.6 min | 31.0 to 34.5 min | 99.9 min |
+| calibrate, 0 dBm | 3 | 2.9 to 5.8 us | | 3.35 to 4.25 us | 8.0 to 9.3 min | 25.8 min | 16.8 to 18.8 min | 53.4 min |
+| calibrate, 10 dBm | 3 | 2.9 to 5.8 us | | 2.95 to 3.45 us | 10.2 to 12.1 min | 33.8 min | 21.5 to 23.8 min | 68.8 min |
+| calibrate, stress at 10 dBm into 450 ohm | 3 | 2.5 us | | 1.48 us | 5.3 to 6.1 min | 16.7 min | 9.8 to 10.6 min | 30.8 min |
+| all calibrate runs | 12 | | about 150 min | | | 126.9 min | | 252.8 min |
+| offset (30 samples a corner) | 90 | | about 19 min | | 10 to 17 s | 17.8 min | 15 to 28 s | 27.3 min |
+| startup | 6 | 0.7 us | about 12 min | 0.40 and 0.52 us | 0.8 to 1.4 min | 7.0 min | 2.3 to 3.1 min | 15.9 min |
+| tracking | 3 | | about 8 min | | 2.4 to 2.5 min | 7.3 min | 4.1 to 4.9 min | 13.6 min |
+| model (block runs, model, transistors) | 3 corners | | about 5 min | | | 4.6 min | | 9.2 min |
+| first_sample and kick | 6 | | | | | 1.9 min | | 3.9 min |
+| build, tests, logic bench, flow, faults, block configurations and the rest | | | about 40 min (the difference) | | | 7.6 min | | 17.8 min |
+| whole run | | | 233.5 min | | | 173.0 min | | 340.5 min |
 
 The "before" column is the fourth-round measurement of a clean clone of
 1759a61 (8 cores, 33.9 minutes of wall time), grouped as that review gives
 it. "Now" is the clean-clone `.ci/run` of 1787589, 24.0 minutes of wall
 time on 8 cores, whose design and figures are those of 2dc9f59 above (every
-value of the run is the same). The same work has cost 165.7 CPU-minutes
+value of the run is the same). The last two columns are the clean-clone
+`.ci/run` of bf6f59c, the same design with the calibrate time-out at 60
+minutes, 48.2 minutes of wall time on 8 cores, on the machine of the runs
+below; "the rest" is the whole less the rows above it. The same work has cost 165.7 CPU-minutes
 (2dc9f59, with other simulations beside it), 173.0 (1787589, alone) and
 191.0 (d020c89, which changes only a logic test case and comments, alone,
 every value the same). Four later clean clones of the same design,
